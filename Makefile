@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------------
+# Makefile  NENLAD build, benches and tests
+# ----------------------------------------------------------------------------
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= typical
+
+.PHONY: function test pytest signoff sizing refine crossings plots clean
+
+# Main job, the function bench at one corner
+function:
+	signoff sim signoff/nenlad.toml function --corner $(CORNER)
+
+# Tests, then the whole sign-off on every configuration
+test: pytest signoff
+
+pytest:
+	python3 -m pytest
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# Design steps, outside CI
+sizing:
+	python3 -m nenlad.sizing
+
+refine:
+	python3 tools/refine_ladder.py
+
+crossings:
+	python3 tools/crossings.py
+
+plots:
+	python3 tools/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,87 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst  Design failures met while building NENLAD
+.. ----------------------------------------------------------------------------
+
+======================
+NENLAD design failures
+======================
+
+Each entry gives the failing case, its cause and the fix. Figures come from
+the runs named in each entry.
+
+1 Input device near weak inversion
+==================================
+
+The first cut of the sizing script (``python3 -m nenlad.sizing`` with M1 at
+W/L of 10) put M1 at an inversion coefficient of about 2, where VGS1 is only
+0.63 V at 4 uA (tapped-ladder sweep in ngspice, typical). With a 39 kohm
+ladder FOOT fell below 0.25 V for Iin above about 8 uA, so M1 left saturation
+inside the input span. M1 was reduced to W/L of 2 (IC near 8). FOOT now stays
+at 0.29 V or more over every corner and crossing of the ladder refinement.
+
+2 Square-law span and peak spacing
+==================================
+
+The square-law first cut places four peaks for a 16-times span. In ngspice the
+resistor corner cancels between Rin and the ladder once the devices are in
+moderate inversion, so the input moves only about 4.6 times against the peaks
+over the three corners. The 16-times span also reaches Iin values at which M1
+leaves saturation (about 8 times the lowest peak). A fit on the ngspice
+supply sweeps alone then spaced the peaks 3.3, 5.1 and 1.9 apart, against the
+step of 2.6 to 3.0. The refinement (``tools/refine_ladder.py``) now fits the
+heights and the ladder on the supply sweeps of eight corners and crossings
+with the step held between 2.6 and 3.0. It gives steps of 2.71, 2.73 and 2.67
+at a worst fitted ripple of 1.89%.
+
+3 Drain modulation of the peak devices
+======================================
+
+With L of 10 um the peak sum moved 2.1% at the slow corner as the ISUM node
+swept from 0.8 to 2.4 V (ladder_drain bench), against a budget of 1%. DIBL
+and channel-length modulation together exceed the DIBL-only estimate at the
+gm/I of about 25 /V that the peak devices have at -40 C. M1 to M5 were
+lengthened to 30 um at the same W/L, which gives 0.75% at slow.
+
+4 Noise bench operating point
+=============================
+
+The first noise deck ramped its supply with a PWL source, whose DC value is
+its value at t = 0, so the operating point for .noise had VDD at 0 V. ngspice
+also refused the analysis because the input source had no AC value. The deck
+now holds VDD as a DC source with AC 1, settles the circuit in a transient
+from zero (uic), and prints op_error_pct, the operating point against the
+settled output, under the noise_operating_point row.
+
+5 Two-diode level limits in the PD buffer
+=========================================
+
+The first PD buffer limited each level with two diode-connected devices in
+series. At ss, 2.0 V and -40 C the pair needs about two thresholds to carry
+any edge current, so ENN reached only 0.45 V and PDG stayed at VDD after
+wake-up, which held MPD off. Wider diodes cured that but gave MPD 3.40 V of
+gate-source voltage at ff and 125 C. Each limited level now comes from one
+diode-connected device of the opposite type with its body on the far rail,
+whose body effect makes the drop largest at 3.6 V (PD buffer block bench at
+eight corners).
+
+6 Stress sampled in a transient
+===============================
+
+The first stress bench sampled both PD states 190 us into a transient. At
+-40 C the diode-limited levels are still creeping then (ENN 2.92 V at 200 us
+against 3.04 V at DC, ff, 3.6 V), so the figure read low. Both states are
+static for years, so the bench now judges each at its DC operating point and
+holds the enabled one against a transient settled from zero
+(stress_operating_point row).
+
+7 M1 at the edge of saturation at 3.6 V and 125 C
+=================================================
+
+The first refinement bounded FOOT at 0.25 V as a stand-in for M1's
+saturation. The headroom bench then read Vds less Vdsat of M1 as 10 mV at
+fast, 3.6 V and 125 C, and 39 mV at typical, 3.6 V and 125 C, against the
+50 mV of the stack budget, because Vdsat of M1 reaches about 0.3 V at 7.5 uA
+and 125 C. The refinement now holds M1's own margin (PSP vdss) at 80 mV or
+more over every case of its supply sweeps. With the step rule this left the
+highest peak above the whole operating span, and the fit dropped M2 to zero
+width, so every peak is now also held to at least 15% of the typical sum.

@@ -1,0 +1,19 @@
+# ----------------------------------------------------------------------------
+# garbled.toml  Sizing input with a stray unit and an open header
+# ----------------------------------------------------------------------------
+
+[fit]
+step   = 3.0
+span   = 16.0
+window = 2.5
+
+[process]
+kprime_ua_per_v2 = 53.0
+vth_v            = 0.61
+slope            = 1.3
+temperature_c    = 27.0
+rsheet_ohm       = 1360.0
+res_width_um     = 0.5
+res_width_eff_um = 0.46 um
+
+[design

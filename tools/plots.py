@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plots.py  Datasheet curves from ngspice runs
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+RUN = ROOT / "build" / "plots"
+OUT = ROOT / "doc"
+
+CORNERS = {
+    "typical": ("tt", "typ", 27),
+    "slow":    ("ss", "wcs", -40),
+    "fast":    ("ff", "bcs", 125),
+}
+CIRCUITS = ["nenlad_pd", "nenlad_ladder", "nenlad_mirror", "nenlad_sinks", "nenlad"]
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {KIT / 'osdi' / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (RUN / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def header(corner):
+    process, passive, temp = CORNERS[corner]
+    models = KIT / "models"
+    lines = [f"* plot {corner}",
+             f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+             f".lib {models / 'cornerRES.lib'} res_{passive}",
+             f".lib {models / 'cornerCAP.lib'} cap_{passive}",
+             f".temp {temp}", ".option method=gear reltol=1e-4"]
+    lines += [f".include {ROOT / 'circuit' / (name + '.spice')}" for name in CIRCUITS]
+    return lines + [f".include {ROOT / 'bench' / 'load.spice'}"]
+
+
+def simulate(name, lines):
+    deck = RUN / f"{name}.sp"
+    data = RUN / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
+    if result.returncode != 0 or not data.exists():
+        raise RuntimeError(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}")
+    return np.loadtxt(data)
+
+
+# ----------------------------------------------------------------------------
+# Output against supply
+# ----------------------------------------------------------------------------
+
+def output_versus_supply(corner):
+    lines = header(corner) + [
+        "VSUP SUP 0 3.3", "RSUP SUP VDD 10", "RPD PD 0 10k",
+        "XDUT VDD 0 PD IOUT1 IOUT2 IOUT3 IOUT4 nenlad",
+    ]
+    for k in range(1, 5):
+        lines += [f"VS{k} LD{k} IOUT{k} 0", f"XL{k} VDD 0 LD{k} nenlad_load"]
+    lines += [".control", "dc VSUP 2.0 3.6 0.02", f"wrdata supply_{corner}.txt i(VS1)", ".endc", ".end"]
+    table = simulate(f"supply_{corner}", lines)
+    return table[:, 0], table[:, 1]
+
+
+def plot_supply():
+    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=110)
+    for corner in CORNERS:
+        vdd, iout = output_versus_supply(corner)
+        ripple = (iout.max() - iout.min()) / iout.mean() * 100
+        axis.plot(vdd, iout * 1e6, label=f"{corner} ({ripple:.1f}% p-p)")
+    axis.set_xlabel("VDD (V)")
+    axis.set_ylabel("IOUT1 (uA)")
+    axis.set_yscale("log")
+    axis.set_title("Output against supply, schematic")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "output_vs_supply.png")
+
+
+# ----------------------------------------------------------------------------
+# Peak currents against input current
+# ----------------------------------------------------------------------------
+
+def plot_peaks():
+    # The ladder is driven from an ideal current into TOP, its peak drains held
+    # at 2.0 V, so the curves run past M1's own saturation limit.
+    lines = header("typical") + [
+        "VDD VDD 0 3.3", "VPDG PDG 0 3.3", "VPDN PDN 0 0",
+        "IIN 0 XLADDER.TOP 1u",
+        "XLADDER VDD 0 PDG PDN P1 P2 P3 P4 nenlad_ladder",
+        "VD D 0 2.0", "VP1 D P1 0", "VP2 D P2 0", "VP3 D P3 0", "VP4 D P4 0",
+        ".control", "dc IIN 0.05u 12u 0.05u",
+        "wrdata peaks.txt i(VP1) i(VP2) i(VP3) i(VP4) v(XLADDER.FOOT)", ".endc", ".end",
+    ]
+    lines = [line.replace("IIN 0 XLADDER.TOP 1u", "IIN 0 TOPX 1u\nVTOP TOPX XLADDER.TOP 0") for line in lines]
+    table = simulate("peaks", lines)
+    iin = table[:, 0]
+    currents = table[:, [1, 3, 5, 7]]
+    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=110)
+    for k in range(4):
+        axis.plot(iin * 1e6, currents[:, k] * 1e6, label=f"M{k + 2}")
+    axis.plot(iin * 1e6, currents.sum(axis=1) * 1e6, "k", label="ISUM")
+    axis.set_xscale("log")
+    axis.set_xlabel("Iin (uA)")
+    axis.set_ylabel("Drain current (uA)")
+    axis.set_title("Peak currents, typical, schematic")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "peak_currents.png")
+
+
+def main():
+    RUN.mkdir(parents=True, exist_ok=True)
+    spiceinit()
+    plot_supply()
+    plot_peaks()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
