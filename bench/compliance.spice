@@ -7,15 +7,17 @@
 .include bench/load.spice
 
 * Supply and PD
-VSUP SUP 0 {vdd}
+* Power-up, then a slow ramp of the outputs in place of a DC sweep, whose
+* first operating point can settle in the off state.
+VSUP SUP 0 PWL(0 0 10u {vdd})
 RSUP SUP VDD 10
 RPD PD 0 10k
 
 * Output drive
 * One copy of the macro per output, so that every swept output has its
-* three neighbours on their normal loads. VX runs from 0 to 1 and maps onto
-* 0.6 V to VDD.
-VX X 0 0
+* three neighbours on their normal loads. VX runs from 0 to 1 from 200 us to
+* 2.2 ms and maps onto 0.6 V to VDD.
+VX X 0 PWL(0 0 200u 0 2.2m 1)
 BF F 0 V = 0.6 + v(X)*(v(VDD) - 0.6)
 
 * Copy 1, IOUT1 swept
@@ -47,24 +49,24 @@ XL42 VDD 0 D2 nenlad_load
 XL43 VDD 0 D3 nenlad_load
 
 .save i(VS1) i(VS2) i(VS3) i(VS4) v(F)
-.dc VX 0 1 0.01
+.tran 1u 2.2m
 
 .control
 run
 
 * Shift, peak to peak over the mean
-meas dc max1 max i(VS1)
-meas dc min1 min i(VS1)
-meas dc avg1 avg i(VS1)
-meas dc max2 max i(VS2)
-meas dc min2 min i(VS2)
-meas dc avg2 avg i(VS2)
-meas dc max3 max i(VS3)
-meas dc min3 min i(VS3)
-meas dc avg3 avg i(VS3)
-meas dc max4 max i(VS4)
-meas dc min4 min i(VS4)
-meas dc avg4 avg i(VS4)
+meas tran max1 max i(VS1) from=200u to=2.2m
+meas tran min1 min i(VS1) from=200u to=2.2m
+meas tran avg1 avg i(VS1) from=200u to=2.2m
+meas tran max2 max i(VS2) from=200u to=2.2m
+meas tran min2 min i(VS2) from=200u to=2.2m
+meas tran avg2 avg i(VS2) from=200u to=2.2m
+meas tran max3 max i(VS3) from=200u to=2.2m
+meas tran min3 min i(VS3) from=200u to=2.2m
+meas tran avg3 avg i(VS3) from=200u to=2.2m
+meas tran max4 max i(VS4) from=200u to=2.2m
+meas tran min4 min i(VS4) from=200u to=2.2m
+meas tran avg4 avg i(VS4) from=200u to=2.2m
 let shift_pct = 100*(max1 - min1)/avg1
 print shift_pct
 let shift_pct = 100*(max2 - min2)/avg2
@@ -75,8 +77,8 @@ let shift_pct = 100*(max4 - min4)/avg4
 print shift_pct
 
 * Sweep ends
-meas dc sweep_low_v find v(F) at=0
-meas dc sweep_high_v find v(F) at=1
+meas tran sweep_low_v find v(F) at=200u
+meas tran sweep_high_v find v(F) at=2.2m
 print sweep_low_v
 print sweep_high_v
 .endc

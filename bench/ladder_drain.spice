@@ -4,7 +4,9 @@
 * ----------------------------------------------------------------------------
 
 * Supply and PD
-VSUP SUP 0 {vdd}
+* Power-up, then a slow ramp of ISUM in place of a DC sweep, whose first
+* operating point can settle in the off state.
+VSUP SUP 0 PWL(0 0 10u {vdd})
 RSUP SUP VDD 10
 RPD PD 0 10k
 
@@ -13,7 +15,7 @@ XPD     VDD 0 PD PDB PDG PDN nenlad_pd
 XLADDER VDD 0 PDG PDN P1 P2 P3 P4 nenlad_ladder
 
 * ISUM forced from 0.8 to 2.4 V with VDD fixed
-VISUM S 0 0.8
+VISUM S 0 PWL(0 0.8 200u 0.8 2.2m 2.4)
 VP1 S P1 0
 VP2 S P2 0
 VP3 S P3 0
@@ -21,18 +23,18 @@ VP4 S P4 0
 XCP PDB 0 cparasitic c=10f
 
 .save i(VP1) i(VP2) i(VP3) i(VP4)
-.dc VISUM 0.8 2.4 0.02
+.tran 1u 2.2m
 
 .control
 run
 let isum = i(VP1) + i(VP2) + i(VP3) + i(VP4)
-meas dc top max isum
-meas dc bottom min isum
-meas dc middle avg isum
+meas tran top max isum from=200u to=2.2m
+meas tran bottom min isum from=200u to=2.2m
+meas tran middle avg isum from=200u to=2.2m
 let drain_shift_pct = 100*(top - bottom)/middle
 print drain_shift_pct
-meas dc at_low find isum at=0.8
-meas dc at_high find isum at=2.4
+meas tran at_low find isum at=200u
+meas tran at_high find isum at=2.2m
 let isum_low_ua = 1e6*at_low
 print isum_low_ua
 .endc

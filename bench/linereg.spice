@@ -7,7 +7,10 @@
 .include bench/load.spice
 
 * Supply and PD
-VSUP SUP 0 {vdd}
+* A slow ramp after power-up takes the place of a DC sweep, whose first
+* operating point can settle in the off state. Output capacitance carries
+* under 0.1 nA at 400 V/s.
+VSUP SUP 0 PWL(0 0 10u 2.0 200u 2.0 4.2m 3.6)
 RSUP SUP VDD 10
 RPD PD 0 10k
 
@@ -23,24 +26,24 @@ XL3 VDD 0 LD3 nenlad_load
 XL4 VDD 0 LD4 nenlad_load
 
 .save i(VS1) i(VS2) i(VS3) i(VS4) v(XDUT.XLADDER.FOOT) v(XDUT.ISUM) v(XDUT.IREF) v(VDD)
-.dc VSUP 2.0 3.6 0.02
+.tran 1u 4.2m
 
 .control
 run
 
 * Ripple, peak to peak over the mean
-meas dc max1 max i(VS1)
-meas dc min1 min i(VS1)
-meas dc avg1 avg i(VS1)
-meas dc max2 max i(VS2)
-meas dc min2 min i(VS2)
-meas dc avg2 avg i(VS2)
-meas dc max3 max i(VS3)
-meas dc min3 min i(VS3)
-meas dc avg3 avg i(VS3)
-meas dc max4 max i(VS4)
-meas dc min4 min i(VS4)
-meas dc avg4 avg i(VS4)
+meas tran max1 max i(VS1) from=200u to=4.2m
+meas tran min1 min i(VS1) from=200u to=4.2m
+meas tran avg1 avg i(VS1) from=200u to=4.2m
+meas tran max2 max i(VS2) from=200u to=4.2m
+meas tran min2 min i(VS2) from=200u to=4.2m
+meas tran avg2 avg i(VS2) from=200u to=4.2m
+meas tran max3 max i(VS3) from=200u to=4.2m
+meas tran min3 min i(VS3) from=200u to=4.2m
+meas tran avg3 avg i(VS3) from=200u to=4.2m
+meas tran max4 max i(VS4) from=200u to=4.2m
+meas tran min4 min i(VS4) from=200u to=4.2m
+meas tran avg4 avg i(VS4) from=200u to=4.2m
 let ripple_pct = 100*(max1 - min1)/avg1
 print ripple_pct
 let ripple_pct = 100*(max2 - min2)/avg2
@@ -51,10 +54,11 @@ let ripple_pct = 100*(max4 - min4)/avg4
 print ripple_pct
 
 * Headroom at 2.0 V
-meas dc foot_low_v find v(XDUT.XLADDER.FOOT) at=2.0
-meas dc isum_low_v find v(XDUT.ISUM) at=2.0
-meas dc iref_low_v find v(XDUT.IREF) at=2.0
-let mirror_headroom_v = 2.0 - iref_low_v
+meas tran foot_low_v find v(XDUT.XLADDER.FOOT) at=200u
+meas tran isum_low_v find v(XDUT.ISUM) at=200u
+meas tran iref_low_v find v(XDUT.IREF) at=200u
+meas tran vdd_low_v find v(VDD) at=200u
+let mirror_headroom_v = vdd_low_v - iref_low_v
 print foot_low_v
 print isum_low_v
 print mirror_headroom_v

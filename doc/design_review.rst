@@ -1,0 +1,140 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Review findings and how they are covered
+.. ----------------------------------------------------------------------------
+
+====================
+NENLAD design review
+====================
+
+1 Scope
+=======
+
+The plan was reviewed against the specification before circuit work, and a
+second reading of the plan added one case on the power-down switches. Each
+finding below has its failing case, its severity, the fix built into the
+design, the test or run that covers it and its status. Figures come from
+``make test`` (``signoff run signoff/nenlad.toml``) of 2026-12-25 on the
+schematic netlists, unless a row names another run.
+
+2 Findings of the plan review
+=============================
+
+The table carries the eight findings of the plan review forward.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - Peaks two times apart cannot keep the sum flat; the worst 2.5-times
+       window exceeds 8 % over 12 to 16 times.
+     - high
+     - Step of 2.6 to 3.0 with unequal heights. The square-law first cut
+       uses 2.8 over 16 times. The ngspice refinement holds every step
+       between 2.6 and 3.0 (2.62, 2.68 and 3.00) and every height at 15 %
+       of ISUM or more.
+     - ``tests/test_sizing.py`` (s = 2 against s = 3),
+       ``tools/refine_ladder.py``, line_regulation at every corner
+     - Met. The sizing fit gives 15.2 % (square law) and 12.3 % (weak
+       inversion) at s = 2 over 16 times, and 5.9 % and 2.6 % at s = 3.
+       line_regulation is 2.50, 1.91 and 1.05 % at typical, slow and fast.
+   * - 2
+     - Fast corner at 2.0 V not budgeted; an I*R cascode bias in rhigh puts
+       the peak devices in triode.
+     - high
+     - Sooch stacks in both mirrors, whose cascode drop tracks Vdsat.
+       Every stack checked at 2.0 and 3.6 V, -40 and 125 C, at all three
+       corners.
+     - headroom bench, saturation_margin row (Vds less Vdsat of M1 to M5,
+       the PMOS output cascode and the sink cascodes, at least 0.05 V)
+     - Met. The worst margin is 0.080 V (M1, fast, 3.6 V, 125 C). At 2.0 V
+       the worst is 0.20 V (M1, fast, 125 C).
+   * - 3
+     - Drain modulation of M2 to M5 exceeds its 1 % share as ISUM follows
+       VDD.
+     - medium
+     - L of 30 um for M1 to M5. L of 10 um read 2.1 % at slow.
+     - ladder_drain bench, drain_modulation row (ISUM node 0.8 to 2.4 V)
+     - Met. 0.62, 0.79 and 0.45 % at typical, slow and fast.
+   * - 4
+     - Start-up figure had no final value, and the budget left out slewing
+       of the sink gate line.
+     - high
+     - Run to 300 us. Final value is the mean of 250 to 300 us, and its drift
+       between the two halves is bound at 0.2 %. Deviation is taken as the
+       worst from 60 to 300 us.
+     - startup bench, startup and startup_final rows, planted fault
+       sink_gate_50pf
+     - Met. The worst deviation is 1.4e-3 % (slow). The copy with 50 pF on
+       the sink gate line reads 100 % at slow and 4.7 % at typical, so the
+       row catches it.
+   * - 5
+     - Matching and compliance conflict at slow and 125 C, and the plan used
+       a single-device coefficient for a pair; IOUT1 against IOUT4 never
+       sees the inner outputs.
+     - high
+     - Sink bottom devices of 196 um2 in moderate inversion. Project row
+       matching_inner for IOUT2 against IOUT3.
+     - matching with 40 samples, compliance at slow -40 and 125 C, sink
+       gm/ID printed by the headroom bench
+     - Met. Sigma 0.48 % and 0.49 %. Compliance 0.65 % (-40 C) and 0.39 %
+       (125 C). Sink gm/ID 11.8 /V at slow -40 C and 5.9 /V at slow
+       125 C.
+   * - 6
+     - Gate oxide beyond 3.3 V at 3.6 V on MPD and the PD buffer.
+     - medium
+     - Limited drive levels from nenlad_pd for MPD and every switch.
+     - stress bench, stress row, planted fault pd_raw_drive
+     - Met, see finding 9.
+   * - 7
+     - Crossings of the corners were left out; they stretch the input span
+       and push the sinks out of compliance.
+     - medium
+     - Crossing runs as a separate step.
+     - ``tools/refine_ladder.py`` sweeps the supply at ss/bcs/125 C,
+       ff/wcs/-40 C, ss/wcs/125 C and tt at both temperature ends
+     - Open. The refinement covers the ladder at those cases (worst fitted
+       ripple 2.61 %). The shortest bench of each block has not been run
+       at the crossings, and the item stands in ``signoff/pending``.
+   * - 8
+     - The CI estimate was short on the faults.
+     - medium
+     - Faults aimed at short benches (startup and stress).
+     - per-check times of the CI run
+     - Met. The whole run took 20 s on 8 cores (spec 16 s, faults 4 s).
+
+3 Case of the second review
+===========================
+
+The table gives the case from the second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 9
+     - With VDD and PD at 3.6 V, the TOP and sink-gate pull-downs take the raw
+       PD pin, so their gate-source voltage is 3.6 V for as long as the part
+       stays powered down. The stress row covered enabled devices only.
+     - medium
+     - The pull-downs take PDN and the mirror pull-up takes PDB, both
+       diode-limited outputs of nenlad_pd. max_gate_v covers every MOS
+       outside the PD input stage in both PD states, with gate-source
+       voltage always and gate-drain voltage while the device conducts. Both
+       states are judged at their DC operating points.
+     - stress bench at 3.6 V, -40 and 125 C, every corner; planted fault
+       pd_raw_drive; ``tests/test_stress.py``
+     - Fixed. The worst is 3.04 V (PDN pull-downs, fast process, -40 C). The
+       copy with the raw PD drive reads 3.60 V and fails the row.
