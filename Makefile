@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 
-.PHONY: function test pytest signoff sizing refine crossings plots clean
+.PHONY: function test pytest signoff sizing refine decks plots clean
 
 # Main job, the function bench at one corner
 function:
@@ -28,8 +28,8 @@ sizing:
 refine:
 	python3 tools/refine_ladder.py
 
-crossings:
-	python3 tools/crossings.py
+decks:
+	python3 tools/headroom_deck.py
 
 plots:
 	python3 tools/plots.py

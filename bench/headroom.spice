@@ -2,6 +2,7 @@
 * ----------------------------------------------------------------------------
 * headroom.spice  Saturation margins and sink gm/ID
 * ----------------------------------------------------------------------------
+* Typed out by tools/headroom_deck.py; edit that script, not this deck.
 
 .include circuit/nenlad.spice
 .include bench/load.spice

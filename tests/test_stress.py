@@ -16,8 +16,10 @@ DECK = CASES / "trio.sp"
 RAW = CASES / "trio.raw"
 
 
-def measure(capsys, *options, deck=DECK, raw=RAW):
-    arguments = ["--deck", str(deck), "--raw", str(raw)]
+def measure(capsys, *options, deck=DECK, raws=(RAW,)):
+    arguments = ["--deck", str(deck)]
+    for raw in raws:
+        arguments += ["--raw", str(raw)]
     for option in options:
         arguments += option.split(" ", 1)
     code = stress.main(arguments)
@@ -108,7 +110,7 @@ def test_pmos_conducts_on_negative_gate(capsys, at, value):
     ("trio.sp", "trio.raw", ["--at 1e-6", "--exclude *"], "no MOS is left"),
 ])
 def test_bad_input_fails(capsys, deck, raw, options, message):
-    code, out, err = measure(capsys, *options, deck=CASES / deck, raw=CASES / raw)
+    code, out, err = measure(capsys, *options, deck=CASES / deck, raws=(CASES / raw,))
     assert code != 0
     assert message in err
     assert "max_gate_v" not in out
@@ -122,20 +124,9 @@ OPERATING_POINT = CASES / "trio_op.raw"
 OPERATING_POINT_LOW = CASES / "trio_op_low.raw"
 
 
-def measure_raws(capsys, raws, *options):
-    arguments = ["--deck", str(DECK)]
-    for raw in raws:
-        arguments += ["--raw", str(raw)]
-    for option in options:
-        arguments += option.split(" ", 1)
-    code = stress.main(arguments)
-    captured = capsys.readouterr()
-    return code, captured.out, captured.err
-
-
 def test_operating_point_known_answer(capsys):
     # XMP1 has its gate at 0.2 V under a 3.0 V source
-    code, out, _ = measure_raws(capsys, [OPERATING_POINT], "--exclude *.xmin*")
+    code, out, _ = measure(capsys, "--exclude *.xmin*", raws=[OPERATING_POINT])
     assert code == 0
     assert figure(out) == pytest.approx(2.8)
     assert "xdut.xmp1 gate-source -2.8000 V at the operating point of trio_op.raw" in out
@@ -148,17 +139,17 @@ def test_operating_point_known_answer(capsys):
     ((OPERATING_POINT_LOW, RAW), 2.0),    # transient worst, given last
 ])
 def test_worst_over_transient_and_operating_point(capsys, raws, value):
-    code, out, _ = measure_raws(capsys, raws, "--at 1e-6", "--exclude *.xmin*")
+    code, out, _ = measure(capsys, "--at 1e-6", "--exclude *.xmin*", raws=raws)
     assert code == 0
     assert figure(out) == pytest.approx(value)
 
 
 def test_transient_without_time_fails(capsys):
-    code, out, err = measure_raws(capsys, [RAW, OPERATING_POINT], "--exclude *.xmin*")
+    code, out, err = measure(capsys, "--exclude *.xmin*", raws=[RAW, OPERATING_POINT])
     assert code == 1 and "max_gate_v" not in out
     assert "needs at least one --at" in err
 
 
 def test_operating_point_with_two_points_fails(capsys):
-    code, out, err = measure_raws(capsys, [CASES / "trio_op_two_points.raw"])
+    code, out, err = measure(capsys, raws=[CASES / "trio_op_two_points.raw"])
     assert code == 1 and "max_gate_v" not in out

@@ -3,8 +3,6 @@
 # plots.py  Datasheet curves from ngspice runs
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,8 +11,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from nenlad.ngspice import corner_libraries, simulate, write_spiceinit
+
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 RUN = ROOT / "build" / "plots"
 OUT = ROOT / "doc"
 
@@ -26,33 +26,12 @@ CORNERS = {
 CIRCUITS = ["nenlad_pd", "nenlad_ladder", "nenlad_mirror", "nenlad_sinks", "nenlad"]
 
 
-def spiceinit():
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {KIT / 'osdi' / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (RUN / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def header(corner):
     process, passive, temp = CORNERS[corner]
-    models = KIT / "models"
-    lines = [f"* plot {corner}",
-             f".lib {models / 'cornerMOShv.lib'} mos_{process}",
-             f".lib {models / 'cornerRES.lib'} res_{passive}",
-             f".lib {models / 'cornerCAP.lib'} cap_{passive}",
-             f".temp {temp}", ".option method=gear reltol=1e-4"]
+    lines = [f"* plot {corner}"] + corner_libraries(process, passive, capacitors=True)
+    lines += [f".temp {temp}", ".option method=gear reltol=1e-4"]
     lines += [f".include {ROOT / 'circuit' / (name + '.spice')}" for name in CIRCUITS]
     return lines + [f".include {ROOT / 'bench' / 'load.spice'}"]
-
-
-def simulate(name, lines):
-    deck = RUN / f"{name}.sp"
-    data = RUN / f"{name}.txt"
-    data.unlink(missing_ok=True)
-    deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
-    if result.returncode != 0 or not data.exists():
-        raise RuntimeError(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}")
-    return np.loadtxt(data)
 
 
 # ----------------------------------------------------------------------------
@@ -67,7 +46,7 @@ def output_versus_supply(corner):
     for k in range(1, 5):
         lines += [f"VS{k} LD{k} IOUT{k} 0", f"XL{k} VDD 0 LD{k} nenlad_load"]
     lines += [".control", "dc VSUP 2.0 3.6 0.02", f"wrdata supply_{corner}.txt i(VS1)", ".endc", ".end"]
-    table = simulate(f"supply_{corner}", lines)
+    table = simulate(RUN, f"supply_{corner}", lines)
     return table[:, 0], table[:, 1]
 
 
@@ -103,7 +82,7 @@ def plot_peaks():
         "wrdata peaks.txt i(VP1) i(VP2) i(VP3) i(VP4) v(XLADDER.FOOT)", ".endc", ".end",
     ]
     lines = [line.replace("IIN 0 XLADDER.TOP 1u", "IIN 0 TOPX 1u\nVTOP TOPX XLADDER.TOP 0") for line in lines]
-    table = simulate("peaks", lines)
+    table = simulate(RUN, "peaks", lines)
     iin = table[:, 0]
     currents = table[:, [1, 3, 5, 7]]
     figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=110)
@@ -122,7 +101,7 @@ def plot_peaks():
 
 def main():
     RUN.mkdir(parents=True, exist_ok=True)
-    spiceinit()
+    write_spiceinit(RUN)
     plot_supply()
     plot_peaks()
     return 0

@@ -5,8 +5,6 @@
 
 import argparse
 import json
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,8 +13,8 @@ from scipy.optimize import linprog, minimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from nenlad.devices import mos, rhigh, rhigh_length, rhigh_ohms
+from nenlad.ngspice import corner_libraries, simulate, write_spiceinit
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 RUN = Path("build/refine")
 
 # Corners and crossings, (process, resistor and capacitor corner, temperature)
@@ -44,31 +42,14 @@ EVALUATIONS = 220
 # ngspice
 # ----------------------------------------------------------------------------
 
-def spiceinit():
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {KIT / 'osdi' / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (RUN / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def header(case):
     process, passive, temp = CASES[case]
-    models = KIT / "models"
-    return [f"* refine {case}",
-            f".lib {models / 'cornerMOShv.lib'} mos_{process}",
-            f".lib {models / 'cornerRES.lib'} res_{passive}",
-            f".temp {temp}",
-            ".option method=gear reltol=1e-4"]
+    return [f"* refine {case}"] + corner_libraries(process, passive) + [
+        f".temp {temp}", ".option method=gear reltol=1e-4"]
 
 
-def simulate(name, lines, columns):
-    deck = RUN / f"{name}.sp"
-    data = RUN / f"{name}.txt"
-    data.unlink(missing_ok=True)
-    deck.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
-    if result.returncode != 0 or not data.exists():
-        raise RuntimeError(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    table = np.loadtxt(data)
+def sweep_table(name, lines, columns):
+    table = simulate(RUN, name, lines)
     return table[:, 0], table[:, 1::2][:, :columns]
 
 
@@ -102,7 +83,7 @@ def supply_sweep(design, case):
         f"wrdata sweep_{case}.txt i(VIIN) v(FOOT) @n.xm1.nsg13_hv_nmos[vdss] "
         + " ".join(f"i(VP{k})" for k in range(4)),
         ".endc", ".end"]
-    vdd, values = simulate(f"sweep_{case}", lines, 7)
+    vdd, values = sweep_table(f"sweep_{case}", lines, 7)
     return dict(vdd=vdd, iin=values[:, 0], foot=values[:, 1], margin=values[:, 1] - values[:, 2],
                 unit=values[:, 3:7])
 
@@ -118,7 +99,7 @@ def intrinsic_peaks(design, case="typical"):
         ".control", "dc IIN 0.02u 40u 0.02u",
         f"wrdata peaks_{case}.txt " + " ".join(f"i(VP{k})" for k in range(4)),
         ".endc", ".end"]
-    iin, values = simulate(f"peaks_{case}", lines, 4)
+    iin, values = sweep_table(f"peaks_{case}", lines, 4)
     return iin[np.argmax(values, axis=0)], values.max(axis=0)
 
 
@@ -224,7 +205,7 @@ def main():
     global RUN
     RUN = Path(args.run)
     RUN.mkdir(parents=True, exist_ok=True)
-    spiceinit()
+    write_spiceinit(RUN)
     base = dict(length=args.length, m1_width=args.m1_width, m1_fingers=args.m1_fingers)
     start = np.log(args.start)
     result = minimize(lambda x: score(x, base)[0], start, method="Nelder-Mead",

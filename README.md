@@ -127,6 +127,7 @@ These targets run outside CI.
 | `make sizing` | square-law first cut of Rin, the ladder and the peak devices (`nenlad/sizing.py`) |
 | `make refine` | ngspice fit of the ladder and the peak widths over eight corners and crossings, with the step held between 2.6 and 3.0 (`tools/refine_ladder.py`, about 10 minutes) |
 | `make plots` | the two curves above |
+| `make decks` | types out `bench/headroom.spice`, whose device probes are a regular list |
 | `make function CORNER=slow` | the main job at another corner |
 
 The peak widths in `circuit/nenlad_ladder.spice` are those of `make refine` raised 1.3 %, because the fit holds the peak drains 1 V below VDD rather than at the real mirror input.
