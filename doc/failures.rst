@@ -16,8 +16,9 @@ The first cut of the sizing script (``python3 -m nenlad.sizing`` with M1 at
 W/L of 10) put M1 at an inversion coefficient of about 2, where VGS1 is only
 0.63 V at 4 uA (tapped-ladder sweep in ngspice, typical). With a 39 kohm
 ladder FOOT fell below 0.25 V for Iin above about 8 uA, so M1 left saturation
-inside the input span. M1 was reduced to W/L of 2 (IC near 8). FOOT now stays
-at 0.29 V or more over every corner and crossing of the ladder refinement.
+inside the input span. M1 was reduced to W/L of 2 (IC near 8), which held
+FOOT at 0.29 V or more over every case of the ladder refinement. Entry 7 set
+the final W/L of 3.
 
 2 Square-law span and peak spacing
 ==================================
@@ -30,8 +31,8 @@ leaves saturation (about 8 times the lowest peak). A fit on the ngspice
 supply sweeps alone then spaced the peaks 3.3, 5.1 and 1.9 apart, against the
 step of 2.6 to 3.0. The refinement (``tools/refine_ladder.py``) now fits the
 heights and the ladder on the supply sweeps of eight corners and crossings
-with the step held between 2.6 and 3.0. It gives steps of 2.71, 2.73 and 2.67
-at a worst fitted ripple of 1.89%.
+with the step held between 2.6 and 3.0. The final fit of entry 7 gives steps
+of 3.00, 2.62 and 2.68 at a worst fitted ripple of 2.61%.
 
 3 Drain modulation of the peak devices
 ======================================
