@@ -107,7 +107,8 @@ The table carries the eight findings of the plan review forward.
      - medium
      - Faults aimed at short benches (startup and stress).
      - per-check times of the CI run
-     - Met. The whole run took 20 s on 8 cores (spec 16 s, faults 4 s).
+     - Met. ``.ci/run`` on a clean clone took 52 s on 8 cores: pytest
+       21 s, then spec 21 s and faults 5 s in ``signoff run``.
 
 3 Case of the second review
 ===========================
