@@ -11,10 +11,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 from nenlad.ngspice import corner_libraries, simulate, write_spiceinit
 
-ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "plots"
 OUT = ROOT / "doc"
 
@@ -40,14 +40,18 @@ def header(corner):
 
 def output_versus_supply(corner):
     lines = header(corner) + [
-        "VSUP SUP 0 3.3", "RSUP SUP VDD 10", "RPD PD 0 10k",
+        # Power-up, then a slow ramp, as in bench/linereg.spice, since the
+        # first point of a DC sweep can settle in the off state
+        "VSUP SUP 0 PWL(0 0 10u 2.0 200u 2.0 4.2m 3.6)", "RSUP SUP VDD 10", "RPD PD 0 10k",
         "XDUT VDD 0 PD IOUT1 IOUT2 IOUT3 IOUT4 nenlad",
     ]
     for k in range(1, 5):
         lines += [f"VS{k} LD{k} IOUT{k} 0", f"XL{k} VDD 0 LD{k} nenlad_load"]
-    lines += [".control", "dc VSUP 2.0 3.6 0.02", f"wrdata supply_{corner}.txt i(VS1)", ".endc", ".end"]
+    lines += [".control", "tran 1u 4.2m", "linearize v(VDD) i(VS1)",
+              f"wrdata supply_{corner}.txt v(VDD) i(VS1)", ".endc", ".end"]
     table = simulate(RUN, f"supply_{corner}", lines)
-    return table[:, 0], table[:, 1]
+    ramp = table[:, 0] >= 200e-6
+    return table[ramp, 1], table[ramp, 3]
 
 
 def plot_supply():
