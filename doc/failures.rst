@@ -86,3 +86,14 @@ and 125 C. The refinement now holds M1's own margin (PSP vdss) at 80 mV or
 more over every case of its supply sweeps. With the step rule this left the
 highest peak above the whole operating span, and the fit dropped M2 to zero
 width, so every peak is now also held to at least 15% of the typical sum.
+
+8 Sweep starting in the off state
+=================================
+
+One run of the compliance bench, a DC sweep over four copies of the macro,
+read 101% at slow and -40 C. Its first point converged after gmin stepping to
+a solution with every output off, and the sweep recovered only at the next
+point. The diode-limited nodes of the PD buffer carry only leakage, which
+leaves the DC solution poorly conditioned. linereg, compliance, ladder_drain
+and tempco now power up in a transient and then ramp slowly (tempco runs one
+transient per temperature), so no figure rests on a first DC point.
