@@ -389,9 +389,13 @@ def worst_stress(devices, raws, times, excludes):
             return cache[node]
 
         for device in kept:
+            # Source is the lower channel terminal of an NMOS and the higher of
+            # a PMOS, because an extracted netlist names them by geometry.
             gate = voltage(device["g"])
-            vgs = gate - voltage(device["s"])
-            vgd = gate - voltage(device["d"])
+            ends = sorted((voltage(device["s"]), voltage(device["d"])))
+            if device["kind"] == "p":
+                ends.reverse()
+            vgs, vgd = gate - ends[0], gate - ends[1]
             if device["kind"] == "n":
                 conducts = max(vgs, vgd) >= CONDUCT_V
             else:

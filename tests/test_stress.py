@@ -153,3 +153,17 @@ def test_transient_without_time_fails(capsys):
 def test_operating_point_with_two_points_fails(capsys):
     code, out, err = measure(capsys, raws=[CASES / "trio_op_two_points.raw"])
     assert code == 1 and "max_gate_v" not in out
+
+
+# ----------------------------------------------------------------------------
+# Terminal naming
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deck", ["trio.sp", "trio_swapped.sp"])
+def test_source_taken_from_voltages_not_names(capsys, deck):
+    # An extracted netlist names drain and source by geometry. XMP1's gate
+    # sits 2.8 V under its higher channel terminal in both decks.
+    code, out, _ = measure(capsys, "--exclude *.xmin*", deck=CASES / deck, raws=(CASES / "trio_op.raw",))
+    assert code == 0
+    assert figure(out) == pytest.approx(2.8)
+    assert "xdut.xmp1 gate-source -2.8000 V" in out
