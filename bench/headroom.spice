@@ -20,20 +20,20 @@ XL3 VDD 0 IOUT3 nenlad_load
 XL4 VDD 0 IOUT4 nenlad_load
 
 * Device probes
-* Operating parameters are read by instance name, so this bench runs on the
-* schematic netlists only (signoff sim --schematic once a block is drawn).
-.save @n.xdut.xladder.xm1.nsg13_hv_nmos[vds] @n.xdut.xladder.xm1.nsg13_hv_nmos[vdss]
-+ @n.xdut.xladder.xm2.nsg13_hv_nmos[vds] @n.xdut.xladder.xm2.nsg13_hv_nmos[vdss]
-+ @n.xdut.xladder.xm3.nsg13_hv_nmos[vds] @n.xdut.xladder.xm3.nsg13_hv_nmos[vdss]
-+ @n.xdut.xladder.xm4.nsg13_hv_nmos[vds] @n.xdut.xladder.xm4.nsg13_hv_nmos[vdss]
-+ @n.xdut.xladder.xm5.nsg13_hv_nmos[vds] @n.xdut.xladder.xm5.nsg13_hv_nmos[vdss]
+* Operating parameters are read by instance name, so this bench runs in
+* signoff/nenlad_schematic.toml, on the schematic netlists.
+.save @n.xdut.xladder.xm1_1.nsg13_hv_nmos[vds] @n.xdut.xladder.xm1_1.nsg13_hv_nmos[vdss]
++ @n.xdut.xladder.xm2_1.nsg13_hv_nmos[vds] @n.xdut.xladder.xm2_1.nsg13_hv_nmos[vdss]
++ @n.xdut.xladder.xm3_1.nsg13_hv_nmos[vds] @n.xdut.xladder.xm3_1.nsg13_hv_nmos[vdss]
++ @n.xdut.xladder.xm4_1.nsg13_hv_nmos[vds] @n.xdut.xladder.xm4_1.nsg13_hv_nmos[vdss]
++ @n.xdut.xladder.xm5_1.nsg13_hv_nmos[vds] @n.xdut.xladder.xm5_1.nsg13_hv_nmos[vdss]
 + @n.xdut.xmirror.xmpc1.nsg13_hv_pmos[vds] @n.xdut.xmirror.xmpc1.nsg13_hv_pmos[vdss]
-+ @n.xdut.xsinks.xmnc1.nsg13_hv_nmos[vds] @n.xdut.xsinks.xmnc1.nsg13_hv_nmos[vdss]
-+ @n.xdut.xsinks.xmnc2.nsg13_hv_nmos[vds] @n.xdut.xsinks.xmnc2.nsg13_hv_nmos[vdss]
-+ @n.xdut.xsinks.xmnc3.nsg13_hv_nmos[vds] @n.xdut.xsinks.xmnc3.nsg13_hv_nmos[vdss]
-+ @n.xdut.xsinks.xmnc4.nsg13_hv_nmos[vds] @n.xdut.xsinks.xmnc4.nsg13_hv_nmos[vdss]
-+ @n.xdut.xsinks.xmnb1.nsg13_hv_nmos[gm] @n.xdut.xsinks.xmnb1.nsg13_hv_nmos[ids]
-+ @n.xdut.xsinks.xmnb4.nsg13_hv_nmos[gm] @n.xdut.xsinks.xmnb4.nsg13_hv_nmos[ids]
++ @n.xdut.xsinks.xmnc1a.nsg13_hv_nmos[vds] @n.xdut.xsinks.xmnc1a.nsg13_hv_nmos[vdss]
++ @n.xdut.xsinks.xmnc2a.nsg13_hv_nmos[vds] @n.xdut.xsinks.xmnc2a.nsg13_hv_nmos[vdss]
++ @n.xdut.xsinks.xmnc3a.nsg13_hv_nmos[vds] @n.xdut.xsinks.xmnc3a.nsg13_hv_nmos[vdss]
++ @n.xdut.xsinks.xmnc4a.nsg13_hv_nmos[vds] @n.xdut.xsinks.xmnc4a.nsg13_hv_nmos[vdss]
++ @n.xdut.xsinks.xmnb1a.nsg13_hv_nmos[gm] @n.xdut.xsinks.xmnb1a.nsg13_hv_nmos[ids]
++ @n.xdut.xsinks.xmnb4a.nsg13_hv_nmos[gm] @n.xdut.xsinks.xmnb4a.nsg13_hv_nmos[ids]
 .tran 100n 150u
 
 .control
@@ -41,25 +41,25 @@ run
 
 * Vds less Vdsat at the end of the run
 * Sooch bottom devices run in triode by design and are not listed.
-let m1_margin = abs(@n.xdut.xladder.xm1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xladder.xm1.nsg13_hv_nmos[vdss])
+let m1_margin = abs(@n.xdut.xladder.xm1_1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xladder.xm1_1.nsg13_hv_nmos[vdss])
 meas tran m1_end find m1_margin at=150u
-let m2_margin = abs(@n.xdut.xladder.xm2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xladder.xm2.nsg13_hv_nmos[vdss])
+let m2_margin = abs(@n.xdut.xladder.xm2_1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xladder.xm2_1.nsg13_hv_nmos[vdss])
 meas tran m2_end find m2_margin at=150u
-let m3_margin = abs(@n.xdut.xladder.xm3.nsg13_hv_nmos[vds]) - abs(@n.xdut.xladder.xm3.nsg13_hv_nmos[vdss])
+let m3_margin = abs(@n.xdut.xladder.xm3_1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xladder.xm3_1.nsg13_hv_nmos[vdss])
 meas tran m3_end find m3_margin at=150u
-let m4_margin = abs(@n.xdut.xladder.xm4.nsg13_hv_nmos[vds]) - abs(@n.xdut.xladder.xm4.nsg13_hv_nmos[vdss])
+let m4_margin = abs(@n.xdut.xladder.xm4_1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xladder.xm4_1.nsg13_hv_nmos[vdss])
 meas tran m4_end find m4_margin at=150u
-let m5_margin = abs(@n.xdut.xladder.xm5.nsg13_hv_nmos[vds]) - abs(@n.xdut.xladder.xm5.nsg13_hv_nmos[vdss])
+let m5_margin = abs(@n.xdut.xladder.xm5_1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xladder.xm5_1.nsg13_hv_nmos[vdss])
 meas tran m5_end find m5_margin at=150u
 let mpc1_margin = abs(@n.xdut.xmirror.xmpc1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror.xmpc1.nsg13_hv_pmos[vdss])
 meas tran mpc1_end find mpc1_margin at=150u
-let mnc1_margin = abs(@n.xdut.xsinks.xmnc1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsinks.xmnc1.nsg13_hv_nmos[vdss])
+let mnc1_margin = abs(@n.xdut.xsinks.xmnc1a.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsinks.xmnc1a.nsg13_hv_nmos[vdss])
 meas tran mnc1_end find mnc1_margin at=150u
-let mnc2_margin = abs(@n.xdut.xsinks.xmnc2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsinks.xmnc2.nsg13_hv_nmos[vdss])
+let mnc2_margin = abs(@n.xdut.xsinks.xmnc2a.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsinks.xmnc2a.nsg13_hv_nmos[vdss])
 meas tran mnc2_end find mnc2_margin at=150u
-let mnc3_margin = abs(@n.xdut.xsinks.xmnc3.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsinks.xmnc3.nsg13_hv_nmos[vdss])
+let mnc3_margin = abs(@n.xdut.xsinks.xmnc3a.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsinks.xmnc3a.nsg13_hv_nmos[vdss])
 meas tran mnc3_end find mnc3_margin at=150u
-let mnc4_margin = abs(@n.xdut.xsinks.xmnc4.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsinks.xmnc4.nsg13_hv_nmos[vdss])
+let mnc4_margin = abs(@n.xdut.xsinks.xmnc4a.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsinks.xmnc4a.nsg13_hv_nmos[vdss])
 meas tran mnc4_end find mnc4_margin at=150u
 echo M1
 let margin_v = m1_end
@@ -93,10 +93,10 @@ let margin_v = mnc4_end
 print margin_v
 
 * Sink gm/ID, bottom devices of IOUT1 and IOUT4
-meas tran gm1_end find @n.xdut.xsinks.xmnb1.nsg13_hv_nmos[gm] at=150u
-meas tran ids1_end find @n.xdut.xsinks.xmnb1.nsg13_hv_nmos[ids] at=150u
-meas tran gm4_end find @n.xdut.xsinks.xmnb4.nsg13_hv_nmos[gm] at=150u
-meas tran ids4_end find @n.xdut.xsinks.xmnb4.nsg13_hv_nmos[ids] at=150u
+meas tran gm1_end find @n.xdut.xsinks.xmnb1a.nsg13_hv_nmos[gm] at=150u
+meas tran ids1_end find @n.xdut.xsinks.xmnb1a.nsg13_hv_nmos[ids] at=150u
+meas tran gm4_end find @n.xdut.xsinks.xmnb4a.nsg13_hv_nmos[gm] at=150u
+meas tran ids4_end find @n.xdut.xsinks.xmnb4a.nsg13_hv_nmos[ids] at=150u
 let sink_gm_id = gm1_end/ids1_end
 print sink_gm_id
 let sink_gm_id = gm4_end/ids4_end

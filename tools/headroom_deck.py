@@ -10,10 +10,11 @@ DECK = Path(__file__).resolve().parents[1] / "bench" / "headroom.spice"
 
 # Devices that must stay saturated, (label, model, path below xdut)
 # Sooch bottom devices run in triode by design and are left out.
-SATURATED = [("M1", "nmos", "xladder.xm1")]
-SATURATED += [(f"M{k}", "nmos", f"xladder.xm{k}") for k in range(2, 6)]
+# Every unit of a device shares its operating point, so the first is read.
+SATURATED = [("M1", "nmos", "xladder.xm1_1")]
+SATURATED += [(f"M{k}", "nmos", f"xladder.xm{k}_1") for k in range(2, 6)]
 SATURATED += [("MPC1", "pmos", "xmirror.xmpc1")]
-SATURATED += [(f"MNC{k}", "nmos", f"xsinks.xmnc{k}") for k in range(1, 5)]
+SATURATED += [(f"MNC{k}", "nmos", f"xsinks.xmnc{k}a") for k in range(1, 5)]
 
 # Sink bottom devices whose gm/ID is printed
 GM_ID = [1, 4]
@@ -41,8 +42,8 @@ XL3 VDD 0 IOUT3 nenlad_load
 XL4 VDD 0 IOUT4 nenlad_load
 
 * Device probes
-* Operating parameters are read by instance name, so this bench runs on the
-* schematic netlists only (signoff sim --schematic once a block is drawn)."""
+* Operating parameters are read by instance name, so this bench runs in
+* signoff/nenlad_schematic.toml, on the schematic netlists."""
 
 
 def device(model, path):
@@ -54,7 +55,7 @@ def deck():
     for _, model, path in SATURATED:
         probes.append(f"{device(model, path)}[vds] {device(model, path)}[vdss]")
     for k in GM_ID:
-        sink = device("nmos", f"xsinks.xmnb{k}")
+        sink = device("nmos", f"xsinks.xmnb{k}a")
         probes.append(f"{sink}[gm] {sink}[ids]")
     lines = [HEAD, ".save " + probes[0]] + ["+ " + probe for probe in probes[1:]]
     lines += [".tran 100n 150u", "", ".control", "run", "",
@@ -68,7 +69,7 @@ def deck():
         lines += [f"echo {label}", f"let margin_v = {label.lower()}_end", "print margin_v"]
     lines += ["", "* Sink gm/ID, bottom devices of IOUT1 and IOUT4"]
     for k in GM_ID:
-        sink = device("nmos", f"xsinks.xmnb{k}")
+        sink = device("nmos", f"xsinks.xmnb{k}a")
         lines.append(f"meas tran gm{k}_end find {sink}[gm] at=150u")
         lines.append(f"meas tran ids{k}_end find {sink}[ids] at=150u")
     for k in GM_ID:
