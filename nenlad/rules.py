@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 try:
@@ -29,6 +30,7 @@ PSD         = (14, 0)
 NWELL       = (31, 0)
 PWELL       = (46, 0)
 PWELL_BLOCK = (46, 21)
+GATPOLY     = (5, 0)
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -254,6 +256,36 @@ def report(found):
     return lines
 
 
+# ----------------------------------------------------------------------------
+# Extracted netlist
+# ----------------------------------------------------------------------------
+
+MOS_LINE = re.compile(r"^x\S*\s.*\bsg13_(hv|lv)_(nmos|pmos)\b", re.IGNORECASE)
+
+
+def gate_count(layout, cell):
+    gates = region(layout, cell, ACTIV) & region(layout, cell, GATPOLY)
+    return gates.merged().count()
+
+
+def netlist_match(path, layout, cell):
+    """The measured layout must be the one extracted into the netlist: the
+    same cell name and one MOS line for every gate in the GDS."""
+    if not os.path.isfile(path):
+        raise RulesError(f"{path}: no such netlist")
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        lines = handle.read().splitlines()
+    names = [line.split()[1] for line in lines if line.lower().startswith(".subckt ") and len(line.split()) > 1]
+    name = cell.name
+    if name.lower() not in (found.lower() for found in names):
+        raise RulesError(f"{path}: no subcircuit {name} in the netlist")
+    devices = sum(1 for line in lines if MOS_LINE.match(line.strip()))
+    gates = gate_count(layout, cell)
+    if devices != gates:
+        raise RulesError(f"{path}: {devices} MOS in the netlist against {gates} gates in the layout")
+    return f"netlist: {devices} MOS, as many as the layout's gates"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m nenlad.rules",
@@ -273,6 +305,7 @@ def main(argv=None):
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("cell", nargs="?", help="cell to measure, by default the only top cell")
     parser.add_argument("--only", choices=("lu_b", "wide_space"), help="measure one rule only")
+    parser.add_argument("--netlist", help="extracted netlist of the cell, whose MOS count must equal the layout's gates")
     args = parser.parse_args(argv)
 
     if db is None:
@@ -281,6 +314,7 @@ def main(argv=None):
     checks = {"lu_b": lu_b, "wide_space": wide_space}
     try:
         layout, cell = load(args.gds, args.cell)
+        matched = netlist_match(args.netlist, layout, cell) if args.netlist else None
         found = {name: check(layout, cell) for name, check in checks.items()
                  if args.only in (None, name)}
     except RulesError as error:
@@ -290,6 +324,8 @@ def main(argv=None):
         print(f"rules: error: unexpected {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
+    if matched:
+        print(matched)
     for line in report(found):
         print(line)
     return 0

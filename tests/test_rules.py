@@ -386,3 +386,42 @@ def test_bad_file_fails(capsys, tmp_path, make, options, message):
     assert code == 1
     assert message in err
     assert out == ""
+
+
+# ----------------------------------------------------------------------------
+# Extracted netlist
+# ----------------------------------------------------------------------------
+
+NETLIST = """* two MOS
+.subckt top A B VSS
+X0 A G VSS VSS sg13_hv_nmos w=1u l=1u
+X1 B G VSS VSS sg13_hv_nmos w=1u l=1u
+.ends top
+"""
+
+GATES = [
+    ((1, 0), (0, 0, 1, 3)), ((5, 0), (0, 1, 1, 2)),
+    ((1, 0), (3, 0, 4, 3)), ((5, 0), (3, 1, 4, 2)),
+    ((1, 0), (6, 0, 7, 3)), ((14, 0), (5.5, -0.5, 7.5, 3.5)),
+]
+
+
+@pytest.mark.parametrize("netlist, code, message", [
+    (NETLIST, 0, "netlist: 2 MOS"),
+    (NETLIST.replace("X1 B G VSS VSS sg13_hv_nmos w=1u l=1u\n", ""), 1, "1 MOS in the netlist against 2 gates"),
+    (NETLIST.replace("top", "other"), 1, "no subcircuit top"),
+])
+def test_netlist_must_match_layout(capsys, tmp_path, netlist, code, message):
+    # Two gates on N+ and a ptap, which is active under pSD with no gate
+    gds = write_gds(tmp_path / "gates.gds", GATES)
+    (tmp_path / "top.spice").write_text(netlist)
+    found, out, err = measure(capsys, gds, "top", "--only", "lu_b", "--netlist", str(tmp_path / "top.spice"))
+    assert found == code
+    assert message in out + err
+
+
+def test_missing_netlist_fails(capsys, tmp_path):
+    gds = write_gds(tmp_path / "gates.gds", GATES)
+    code, _, err = measure(capsys, gds, "top", "--netlist", str(tmp_path / "absent.spice"))
+    assert code == 1
+    assert "no such netlist" in err

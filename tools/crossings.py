@@ -89,8 +89,16 @@ def main():
     corners = crossings()
     names = [name for name, _ in corners]
     jobs = [(bench, name) for bench, _ in BENCHES for name in names]
+
+    # Runs of one bench share signoff's run folder, so a bench's crossings
+    # run one after another and only different benches run at once.
+    def bench_runs(bench):
+        return {(bench, name): run(bench, name) for name in names}
+
+    outcomes = {}
     with ThreadPoolExecutor(args.jobs) as pool:
-        outcomes = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
+        for found in pool.map(bench_runs, [bench for bench, _ in BENCHES]):
+            outcomes.update(found)
 
     lines = [".. " + "-" * 76, ".. crossings.rst  Block benches at the corner crossings", ".. " + "-" * 76,
              ".. Written by tools/crossings.py (make crossings); rerun it rather than editing.", "",
