@@ -13,15 +13,28 @@
 * Input stage, gates on PD
 * ----------------------------------------------------------------------------
 
+* Long devices hold the current with PD between the rails to about 2 uA. The
+* PDB stage switches near 0.6 VDD and the ENN stage near 0.45 VDD, so the
+* output stage breaks before it makes on both edges. Each long device has a
+* short twin with its gate on its own source. The twin never conducts, but
+* its leakage sets the diode-limited levels as a short input device would.
+* Without the twins the levels move by up to 0.2 V, and the operating point
+* at -40 C rests on the leakage of the long devices alone, where ngspice
+* often fails to converge.
+
 * PDB: VDD when enabled, |Vtp| above VSS in power-down
-XMINPA  PDB      PD       VDD      VDD  sg13_hv_pmos  w=2u    l=0.4u   ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    ; PDB to VDD in 20 ns
+XMINPA  PDB      PD       VDD      VDD  sg13_hv_pmos  w=0.3u  l=3u     ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u    ; weak, PDB to VDD in 45 ns at ss 2.0 V
+XMOFFPA PDB      VDD      VDD      VDD  sg13_hv_pmos  w=2u    l=0.4u   ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    ; twin, its leakage holds PDB at 0.91 V (ff, 3.6 V, 125 C)
 XMDA    PDB_FOOT PDB_FOOT PDB      VDD  sg13_hv_pmos  w=4u    l=0.4u   ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u    ; wide, PDB 0.89 V 5 us after PD at ss 2.0 V
-XMINNA  PDB_FOOT PD       VSS      VSS  sg13_hv_nmos  w=2u    l=0.45u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    ; full-swing gate, small is enough
+XMINNA  PDB_FOOT PD       VSS      VSS  sg13_hv_nmos  w=0.3u  l=30u    ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u    ; a tenth of the XMINPA W/L, switch point near 0.6 VDD
+XMOFFNA PDB_FOOT VSS      VSS      VSS  sg13_hv_nmos  w=2u    l=0.45u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    ; twin, leaks like a short input device
 
 * ENN: VDD less Vtn when enabled, VSS in power-down
-XMINPB  ENN_HEAD PD       VDD      VDD  sg13_hv_pmos  w=2u    l=0.4u   ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    ; full-swing gate, small is enough
+XMINPB  ENN_HEAD PD       VDD      VDD  sg13_hv_pmos  w=0.3u  l=8u     ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u    ; weak, switch point near 0.45 VDD
+XMOFFPB ENN_HEAD VDD      VDD      VDD  sg13_hv_pmos  w=2u    l=0.4u   ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    ; twin, leaks like a short input device
 XMDB    ENN_HEAD ENN_HEAD ENN      VSS  sg13_hv_nmos  w=2u    l=0.45u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    ; ENN at most 3.04 V at 3.6 V
-XMINNB  ENN      PD       VSS      VSS  sg13_hv_nmos  w=2u    l=0.45u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    ; ENN load is two small gates
+XMINNB  ENN      PD       VSS      VSS  sg13_hv_nmos  w=0.3u  l=12u    ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u    ; long, ENN to VSS in 50 ns at ss 2.0 V
+XMOFFNB ENN      VSS      VSS      VSS  sg13_hv_nmos  w=2u    l=0.45u  ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u    ; twin, its leakage holds ENN at 2.99 V (ff, 3.6 V, 125 C)
 
 * ----------------------------------------------------------------------------
 * Output stage, gates on PDB and ENN

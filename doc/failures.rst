@@ -97,3 +97,34 @@ point. The diode-limited nodes of the PD buffer carry only leakage, which
 leaves the DC solution poorly conditioned. linereg, compliance, ladder_drain
 and tempco now power up in a transient and then ramp slowly (tempco runs one
 transient per temperature), so no figure rests on a first DC point.
+
+9 Long input devices of the PD buffer
+=====================================
+
+With PD held between the rails the first input stage drew up to 465 uA at
+fast (pd_sweep bench), nearly all of it crowbar current. The first fix made
+only the PDB pull-down (0.3/60 um) and the ENN pull-up (0.3/20 um) long. The
+peak fell to 23.8 uA at fast, but the PDB stage then switched near
+VDD - |Vtp| and the ENN stage near Vtn. Between those points both sides of
+the output stage were off and PDG and PDN floated on leakage. A copy of the
+pd_sweep bench that also saved the buffer nodes showed the supply current at
+fast already down from 22.7 to 20.6 uA with PD at 0.2 VDD, so a valid low
+level no longer held the macro fully on.
+
+The second version made all four input devices long, ratioed for switch
+points near 0.57 and 0.46 VDD. The diodes then carried far less leakage, so
+at fast, 3.6 V and 125 C ENN rose from 2.99 to 3.19 V and PDB fell from 0.91
+to 0.83 V (stress bench), and the stress figure there rose from 2.99 to
+3.19 V. An always-off short device on PDB and on ENN brought every level and
+stress figure back. The switch points were then moved apart to 0.6 and
+0.45 VDD, which took the peak at fast from 26.1 to 24.1 uA.
+
+That version failed noise_operating_point at slow in ``signoff run`` (100.3%
+against 1%). Plain Newton, gmin stepping and source stepping all failed, and
+ngspice's pseudo-transient stopped with the outputs off. PDB_FOOT and
+ENN_HEAD were left with only the leakage of the long devices, and whether the
+operating point converged flipped with a change of about 10% in one device
+length. Each of the four long devices now has a short always-off twin, so
+every node of the input stage leaks as it did with short devices. The
+operating point converges by dynamic gmin stepping as before, at every length
+tried.
