@@ -5,10 +5,13 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 
-.PHONY: function test pytest signoff sizing refine decks plots layout clean
+CELLS   := nenlad_sinks
+MAGICRC := $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: function test pytest signoff sizing refine units decks plots layout layout-plots crossings mismatch clean
 
 # Main job, the function bench at one corner
-function:
+function: layout
 	signoff sim signoff/nenlad.toml function --corner $(CORNER)
 
 # Tests, then the whole sign-off on every configuration
@@ -28,7 +31,11 @@ sizing:
 refine:
 	python3 tools/refine_ladder.py
 
+units:
+	python3 tools/refine_ladder.py --units
+
 decks:
+	python3 tools/ladder_netlist.py
 	python3 tools/headroom_deck.py
 
 plots:
@@ -36,11 +43,22 @@ plots:
 
 # Drawn blocks, written and read inside build/layout so that the GDS name
 # that Magic stores resolves from there
-layout: build/layout/nenlad_sinks.gds
+layout: $(CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/$*.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl
+
+layout-plots: layout
+	for cell in $(CELLS); do python3 layout/plot_layout.py $$cell || exit 1; done
+
+# Block benches at the corner crossings, into doc/crossings.rst
+crossings: layout
+	python3 tools/crossings.py
+
+# 200 mismatch samples of the extracted core, seeds 1 to 200
+mismatch: layout
+	signoff sim signoff/nenlad.toml matching --corner typical --samples 200
 
 clean:
 	rm -rf build

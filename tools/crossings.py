@@ -22,6 +22,7 @@ BENCHES = [
     ("block_mirror", "PMOS mirror ratio at 0.5, 1 and 3 uA and its output conductance"),
     ("block_sinks", "sink ratio to the reference and compliance"),
     ("block_pd", "PD buffer levels, stress on its loads and both edges"),
+    ("pd_sweep", "whole macro's largest supply current as PD ramps slowly between the rails"),
     ("function", "whole macro after power-up and a power-down cycle"),
     ("linereg", "whole macro over VDD from 2.0 to 3.6 V"),
     ("compliance", "whole macro, each output from 0.6 V to VDD"),
