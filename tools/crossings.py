@@ -29,6 +29,7 @@ BENCHES = [
     ("headroom", "saturation margins, schematic device parameters"),
 ]
 
+UNITS = ("_pct", "_ua", "_na", "_v", "_ns", "_us", "_um")
 FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(-?[0-9.eE+-]+(?:\.\.-?[0-9.eE+-]+)?)")
 
 
@@ -38,47 +39,51 @@ def crossings():
 
 
 def run(bench, corner):
+    """Figures of one bench at one crossing, a dict per condition printed
+    (the crossing itself, and each `at` combination a row asks for)."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
-    figures, rows = {}, []
+    conditions, rows = {}, []
     for line in text.splitlines():
-        if line.startswith(f"{bench} {corner}:"):
-            figures = dict(FIGURE.findall(line.split(":", 1)[1]))
+        head, _, body = line.partition(": ")
+        if head == f"{bench} {corner}" or head.startswith(f"{bench} {corner} "):
+            label = corner + head[len(f"{bench} {corner}"):]
+            conditions[label] = dict(FIGURE.findall(body))
         elif line.startswith("row "):
             rows.append(line.strip())
-    if result.returncode != 0 or not figures:
+    if not conditions or not all(conditions.values()):
         tail = " ".join(text.strip().splitlines()[-3:])
         return dict(failed=f"run failed (exit {result.returncode}): {tail}", rows=rows)
-    return dict(figures=figures, rows=rows)
+    return dict(conditions=conditions, rows=rows)
 
 
 def table(bench, about, results, names):
     keys = []
     for name in names:
-        for key in results[name].get("figures", {}):
-            if key not in keys and not re.fullmatch(r"[a-z]+[0-9]*_?(low|mid|high|end|v)?", key) or key.endswith(("_pct", "_ua", "_v", "_ns", "_us", "_na")):
-                if key not in keys:
-                    keys.append(key)
-    lines = [bench, "-" * len(bench), "", f"The {bench} bench shows the {about}.", ""]
+        for figures in results[name].get("conditions", {}).values():
+            keys += [key for key in figures if key.endswith(UNITS) and key not in keys]
+    lines = [bench, "-" * len(bench), "", f"The {bench} bench gives the {about}.", ""]
     lines += [".. list-table::", "   :header-rows: 1", "", "   * - Crossing"]
     lines += [f"     - {key}" for key in keys]
     for name in names:
         result = results[name]
-        lines.append(f"   * - {name}")
         if "failed" in result:
+            lines.append(f"   * - {name}")
             lines.append(f"     - {result['failed']}")
             lines += ["     -"] * (len(keys) - 1)
             continue
-        lines += [f"     - {result['figures'].get(key, '')}" for key in keys]
+        for label, figures in result["conditions"].items():
+            lines.append(f"   * - {label}")
+            lines += [f"     - {figures.get(key, '')}" for key in keys]
     misses = [row for name in names for row in results[name]["rows"] if "missed" in row]
     lines.append("")
     if misses:
-        lines.append("Rows that signoff sim reported as missed at these crossings:")
+        lines.append("signoff sim judged these rows missed at the crossings:")
         lines.append("")
         lines += [f"- {row}" for row in misses]
     else:
-        lines.append("signoff sim reported no missed row for this bench at these crossings.")
+        lines.append("signoff sim judged no row missed for this bench at the crossings.")
     lines.append("")
     return lines
 
@@ -105,8 +110,13 @@ def main():
              ".. Written by tools/crossings.py (make crossings); rerun it rather than editing.", "",
              "========================", "NENLAD corner crossings", "========================", "",
              f"Every figure below was printed by ``signoff sim {CONFIG} BENCH --corner NAME``, run by",
-             f"``make crossings`` on {datetime.date.today().isoformat()} on the netlists that this configuration",
-             "names. Failed runs are listed as failures. The crossings are given in the table below.", "",
+             f"``make crossings`` on {datetime.date.today().isoformat()} on the schematic netlists, with every",
+             "figure whose name carries a unit. A run that gave no figure is listed as failed with the",
+             "last lines it printed. signoff sim judges every row of the configuration whose figure",
+             "the bench prints, also rows that the specification binds at one corner only",
+             "(nominal_output at typical, compliance at slow and 2.0 V), and its `at` entries replace",
+             "the crossing's own temperature or supply in the rows marked with them. The crossings",
+             "are given in the table below.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Process", "     - Passives",
              "     - VDD (V)", "     - Temperature (C)"]
     for name, corner in corners:
