@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 
-CELLS   := nenlad_sinks
+CELLS   := nenlad_ladder nenlad_sinks
 MAGICRC := $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: function test pytest signoff sizing refine units decks plots layout layout-plots crossings mismatch clean
@@ -45,9 +45,12 @@ plots:
 # that Magic stores resolves from there
 layout: $(CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+# Magic writes rhigh without nSD and EXTBlock, which LVS needs, so both are
+# added to the GDS afterwards
+build/layout/%.gds: layout/%.tcl layout/rhigh_layers.py
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl
+	python3 layout/rhigh_layers.py $@
 
 layout-plots: layout
 	for cell in $(CELLS); do python3 layout/plot_layout.py $$cell || exit 1; done
