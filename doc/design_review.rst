@@ -139,3 +139,78 @@ The table gives the case from the second reading of the plan.
        pd_raw_drive; ``tests/test_stress.py``
      - Fixed. The worst is 3.04 V (PDN pull-downs, fast process, -40 C). The
        copy with the raw PD drive reads 3.60 V and fails the row.
+
+4 Findings of the first-cut review
+==================================
+
+The landed first cut was read as netlists and benches and run at its corners
+and crossings. The table gives the five findings with the repair made in this
+stage. Figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 10
+     - PD held between the rails draws 192 uA at typical and 264 uA at fast,
+       nearly all crossover current in the PD input stage.
+     - medium
+     - Long input devices (0.3 um wide, 3 to 30 um long) whose switch points
+       sit near 0.6 VDD and 0.45 VDD, so the output stage breaks before it
+       makes. Each long device has a short always-off twin whose leakage
+       keeps the diode-limited levels and the operating point as before
+       (doc/failures.rst, entry 9).
+     - pd_sweep bench and project row pd_sweep_current (at most 30 uA) at
+       every corner; block_pd bench and row pd_wake (at most 5 us); stress
+       row at 3.6 V
+     - Fixed. pd_sweep reads STATUS_PD_SWEEP
+   * - 11
+     - M1's saturation margin is 41 mV at ff MOS with rhigh wcs, 125 C and
+       3.6 V, under the 50 mV of the saturation_margin row.
+     - medium
+     - The ladder refinement holds M1's margin over this crossing too, and
+       the refit to whole units settled with M1 at 14 units of 7.912 um.
+     - saturation_margin in ``signoff/nenlad_schematic.toml``, whose project
+       corner ff_wcs runs ff MOS with rhigh wcs at 2.0 and 3.6 V, -40 and
+       125 C
+     - Fixed. STATUS_M1
+   * - 12
+     - The headroom bench reads devices by instance name, which an extracted
+       netlist renumbers.
+     - medium
+     - saturation_margin moves to ``signoff/nenlad_schematic.toml``, a
+       configuration that keeps every block schematic. Vds less Vdsat comes
+       from the devices' own operating parameters, which only the schematic
+       names reach. The schematics carry the same units as the drawn blocks,
+       so the DC operating points differ by wiring alone.
+     - ``signoff run signoff/nenlad_schematic.toml``
+     - Fixed, with the reason stated in that configuration.
+   * - 13
+     - M1 to M5 had unequal finger widths, so no common-centroid array of one
+       unit could be drawn.
+     - high
+     - M1 to M5 are 14, 2, 4, 4 and 28 units of 7.912 um by 30 um. Rin and
+       R1 to R4 are 153, 2, 2, 4 and 7 rhigh segments of 0.5 um by 1.39 um.
+       The sinks are two bottom units of 7 um by 14 um and two cascode units
+       of 14 um by 7 um a stack. Every unit is a separate instance in the
+       schematic (``tools/refine_ladder.py --units``,
+       ``tools/ladder_netlist.py``).
+     - LVS of both drawn blocks, every row of ``signoff/nenlad.toml`` on the
+       extracted core
+     - STATUS_UNITS
+   * - 14
+     - Compliance is bound at 2.0 V only. At 3.3 and 3.6 V and -40 C the
+       outputs move 2.6 and 4.0 % over 0.6 V to VDD.
+     - low
+     - No limit changes. The README gives the shift and the output
+       resistance at each corner's supply and both temperature ends,
+       extracted beside schematic.
+     - compliance bench with ``--at temp=-40,125`` at typical and fast, and
+       the compliance row at slow
+     - Reported in the README, section 3.

@@ -128,3 +128,118 @@ length. Each of the four long devices now has a short always-off twin, so
 every node of the input stage leaks as it did with short devices. The
 operating point converges by dynamic gmin stepping as before, at every length
 tried.
+
+10 Ladder refit to whole units
+==============================
+
+The continuous refinement (``tools/refine_ladder.py``, M1 at W/L of 3 with
+the ff MOS, rhigh wcs and 125 C case added) gave R'1 to R'4 in the ratios
+1.85, 1.85 and 1.92 at a worst fitted ripple of 4.56%. No small set of
+whole rhigh segments holds those ratios. The closest set of 15 segments
+(2, 2, 4 and 7 of 1.39 um) gives 2.0, 2.0 and 1.88, so the peak steps came
+out at 3.08, 2.91 and 2.45 against the planned 2.6 to 3.0. The worst ripple
+is what the line regulation needs, so the refit holds that instead, with
+the unit counts of M1 to M5 searched about the continuous widths.
+
+A first search that allowed an odd count to M2 alone, so that only M2 would
+sit at the array centre, settled at 7.24% (M1 8 units, M2 to M5 1, 2, 2 and
+16). The best counts of any parity were M1 7 and M2 to M5 1, 2, 2 and 14 at
+4.53%, and splitting every unit in two keeps those widths with every count
+even. The final ladder has 14, 2, 4, 4 and 28 units of 7.912 um at a worst
+fitted ripple of 4.73% (ff MOS, rhigh wcs, 125 C) and an M1 margin of at
+least 75 mV over the refinement cases.
+
+11 Rule script refused as a command bench
+=========================================
+
+The first command bench of ``nenlad.rules`` read only the GDS, and
+``signoff run signoff/nenlad_sinks.toml`` gave no figure, because the
+command never read ``$SIGNOFF_NETLIST``. A figure of a layout that was not
+the one extracted would indeed be worthless, so the script now takes the
+extracted netlist with ``--netlist`` and fails unless the netlist holds the
+cell and one MOS for every gate of the layout.
+
+12 Stress read on an extracted netlist
+======================================
+
+With the sinks drawn, the stress bench read 3.56 V at fast and 125 C in
+power-down against 2.99 V on the schematic. Magic names drain and source
+by geometry, so in the units turned half a circle the named source was the
+output at about 3.5 V while the gate line sat at VSS, and ``nenlad.stress``
+counted that as gate-source voltage. The measure now takes the source of an
+NMOS as its lower channel terminal and that of a PMOS as its higher one
+(``tests/test_stress.py``, case with drain and source named swapped).
+
+13 One bench run twice at once
+==============================
+
+Three ``signoff sim`` runs of the linereg bench at three corners, started
+together, printed figures for only one corner. Runs of one bench share
+signoff's run folder, which each run empties first. ``tools/crossings.py``
+therefore runs the corners of one bench in sequence and only different
+benches at once.
+
+14 Sink array drawing
+=====================
+
+The first drawings of the sink array met these faults in Magic and
+KLayout's DRC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Cause
+     - Fix
+   * - Old geometry painted over on a rerun
+     - ``load`` read a .mag left by an earlier ``writeall force``
+     - The script writes the GDS only
+   * - TGO.f at the ring's top and bottom
+     - The hv ring's 0.30 um hvpsd gives 0.84 um of thick oxide there
+     - hvpsd of 0.34 um painted over all four ring sides
+   * - M1.a at the cascode to bottom link
+     - A 0.15 um jog beside the end of a gate strip
+     - The link runs inside the gate strip, with the jog at the cascode end
+   * - M2.b between via pads
+     - Pads of 0.36 um by 0.44 um on a 0.6 um track pitch
+     - Square pads of 0.38 um, which also meet M2.d
+
+15 Ladder drawing
+=================
+
+The ladder array met these faults, in addition to those of entry 14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Cause
+     - Fix
+   * - 169 errors of EXTB.b
+     - nSD and EXTBlock added to each rhigh segment leave gaps of 0.14 um
+       at the 1.0 um segment pitch
+     - ``layout/rhigh_layers.py`` fills EXTBlock gaps under 0.31 um in the
+       top cell
+   * - Row refused with no figure
+     - signoff refuses a row whose deck never uses ``{vdd}``, and the
+       block_ladder bench ramps its own supply
+     - The ladder_ripple row states that reason
+   * - Via pad too close to MPD's tie ring
+     - A 0.36 um pad on the gate strip of the guarded PMOS sat 0.11 um from
+       the ntap ring's Metal1
+     - The generator's own gate via (``viagate 1``)
+   * - M2.d at the generator's gate vias
+     - Their Metal2 pads are 0.2 um by 0.29 um
+     - The PDG wire extends the lower pad, and the upper gets a 0.38 um pad
+
+16 Compliance bench on the extracted core
+=========================================
+
+The compliance bench first held four copies of the macro, one for each swept
+output. With the ladder drawn, each copy carries 222 extracted devices and
+their wiring, and one run at slow had not finished after 17 minutes of CPU,
+against 21 s for the same bench on the schematic. The sink gates draw no DC
+current, so the outputs do not load one another, and the bench now sweeps
+all four outputs of one copy together. On the schematic at slow the two
+forms read 0.636 and 0.640 % at -40 C and 0.384 and 0.386 % at 125 C, the
+single copy a little higher. On the extracted core the run takes 54 s.
