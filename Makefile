@@ -47,7 +47,7 @@ layout: $(CELLS:%=build/layout/%.gds)
 
 # Magic writes rhigh without nSD and EXTBlock, which LVS needs, so both are
 # added to the GDS afterwards
-build/layout/%.gds: layout/%.tcl layout/rhigh_layers.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rhigh_layers.py
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl
 	python3 layout/rhigh_layers.py $@

@@ -168,8 +168,8 @@ XRIN_152 RIN_151 RIN_152 VSS rhigh w=0.5u l=1.39u b=0
 XRIN_153 RIN_152 TOP VSS rhigh w=0.5u l=1.39u b=0
 
 * Input device, 14 units of W = 7.912 um
-* W/L near 3 keeps Vds less Vdsat of M1 at 80 mV or more at the top of the
-* input span, ff with rhigh wcs at 125 C and 3.6 V included.
+* W/L of 3.7 keeps Vds less Vdsat of M1 at 75 mV or more at the top of
+* the input span, ff with rhigh wcs at 125 C and 3.6 V included.
 XM1_1 FOOT TOP VSS VSS sg13_hv_nmos w=7.912u l=30u ng=1 as=2.69p ad=2.69p ps=16.5u pd=16.5u
 XM1_2 FOOT TOP VSS VSS sg13_hv_nmos w=7.912u l=30u ng=1 as=2.69p ad=2.69p ps=16.5u pd=16.5u
 XM1_3 FOOT TOP VSS VSS sg13_hv_nmos w=7.912u l=30u ng=1 as=2.69p ad=2.69p ps=16.5u pd=16.5u

@@ -57,9 +57,10 @@ def netlist(table):
     lines += chain("RIN", "NIN", "TOP", rin, segment)
 
     lines.append("")
+    ratio = table["m1_units"] * finger / length
     lines.append(f"* Input device, {table['m1_units']} units of W = {finger:g} um")
-    lines.append("* W/L near 3 keeps Vds less Vdsat of M1 at 80 mV or more at the top of the")
-    lines.append("* input span, ff with rhigh wcs at 125 C and 3.6 V included.")
+    lines.append(f"* W/L of {ratio:.1f} keeps Vds less Vdsat of M1 at 75 mV or more at the top of")
+    lines.append("* the input span, ff with rhigh wcs at 125 C and 3.6 V included.")
     lines += units("M1", "FOOT", "TOP", table["m1_units"], finger, length)
 
     lines.append("")
