@@ -10,11 +10,12 @@ NENLAD design review
 =======
 
 The plan was reviewed against the specification before circuit work, and a
-second reading of the plan added one case on the power-down switches. Each
-finding below has its failing case, its severity, the fix built into the
-design, the test or run that covers it and its status. Figures come from
-``make test`` (``signoff run signoff/nenlad.toml``) of 2026-12-25 on the
-schematic netlists, unless a row names another run.
+second reading of the plan added one case on the power-down switches. The
+first cut was then reviewed as built (section 4). Each finding below has its
+failing case, its severity, the fix built into the design, the test or run
+that covers it and its status. Figures come from ``make test`` of 2026-12-25
+after the ladder and sinks were drawn, with those two blocks extracted and
+the mirror and PD buffer as schematics, unless a row names another run.
 
 2 Findings of the plan review
 =============================
@@ -37,13 +38,15 @@ The table carries the eight findings of the plan review forward.
      - high
      - Step of 2.6 to 3.0 with unequal heights. The square-law first cut
        uses 2.8 over 16 times. The ngspice refinement holds every step
-       between 2.6 and 3.0 (2.62, 2.68 and 3.00) and every height at 15 %
-       of ISUM or more.
+       between 2.6 and 3.0 and every height at 15 % of ISUM or more. The
+       refit to whole resistor segments moved the steps to 3.08, 2.91 and
+       2.45 (doc/failures.rst, entry 10).
      - ``tests/test_sizing.py`` (s = 2 against s = 3),
        ``tools/refine_ladder.py``, line_regulation at every corner
      - Met. The sizing fit gives 15.2 % (square law) and 12.3 % (weak
        inversion) at s = 2 over 16 times, and 5.9 % and 2.6 % at s = 3.
-       line_regulation is 2.50, 1.91 and 1.05 % at typical, slow and fast.
+       line_regulation is 3.58, 4.66 and 1.68 % at typical, slow and fast,
+       and at most 4.92 % at the crossings (doc/crossings.rst).
    * - 2
      - Fast corner at 2.0 V not budgeted; an I*R cascode bias in rhigh puts
        the peak devices in triode.
@@ -53,15 +56,15 @@ The table carries the eight findings of the plan review forward.
        corners.
      - headroom bench, saturation_margin row (Vds less Vdsat of M1 to M5,
        the PMOS output cascode and the sink cascodes, at least 0.05 V)
-     - Met. The worst margin is 0.080 V (M1, fast, 3.6 V, 125 C). At 2.0 V
-       the worst is 0.20 V (M1, fast, 125 C).
+     - Met. The worst margin is 0.075 V (M1, ff MOS with rhigh wcs, 3.6 V,
+       125 C) in ``signoff/nenlad_schematic.toml``.
    * - 3
      - Drain modulation of M2 to M5 exceeds its 1 % share as ISUM follows
        VDD.
      - medium
      - L of 30 um for M1 to M5. L of 10 um read 2.1 % at slow.
      - ladder_drain bench, drain_modulation row (ISUM node 0.8 to 2.4 V)
-     - Met. 0.62, 0.79 and 0.45 % at typical, slow and fast.
+     - Met. 0.65, 0.84 and 0.47 % at typical, slow and fast.
    * - 4
      - Start-up figure had no final value, and the budget left out slewing
        of the sink gate line.
@@ -71,9 +74,8 @@ The table carries the eight findings of the plan review forward.
        worst from 60 to 300 us.
      - startup bench, startup and startup_final rows, planted fault
        sink_gate_50pf
-     - Met. The worst deviation is 1.4e-3 % (slow). The copy with 50 pF on
-       the sink gate line reads 100 % at slow and 4.7 % at typical, so the
-       row catches it.
+     - Met. The worst deviation is 2.1e-3 % (slow). The planted copy with
+       50 pF on the sink gate line fails the row in the same run.
    * - 5
      - Matching and compliance conflict at slow and 125 C, and the plan used
        a single-device coefficient for a pair; IOUT1 against IOUT4 never
@@ -83,9 +85,8 @@ The table carries the eight findings of the plan review forward.
        matching_inner for IOUT2 against IOUT3.
      - matching with 40 samples, compliance at slow -40 and 125 C, sink
        gm/ID printed by the headroom bench
-     - Met. Sigma 0.48 % and 0.49 %. Compliance 0.65 % (-40 C) and 0.39 %
-       (125 C). Sink gm/ID 11.8 /V at slow -40 C and 5.9 /V at slow
-       125 C.
+     - Met on the extracted sinks. Sigma 0.48 % and 0.49 % (40 samples).
+       Compliance 0.64 % (-40 C) and 0.39 % (125 C).
    * - 6
      - Gate oxide beyond 3.3 V at 3.6 V on MPD and the PD buffer.
      - medium
@@ -99,16 +100,21 @@ The table carries the eight findings of the plan review forward.
      - Crossing runs as a separate step.
      - ``tools/refine_ladder.py`` sweeps the supply at ss/bcs/125 C,
        ff/wcs/-40 C, ss/wcs/125 C and tt at both temperature ends
-     - Open. The refinement covers the ladder at those cases (worst fitted
-       ripple 2.61 %). The shortest bench of each block has not been run
-       at the crossings, and the item stands in ``signoff/pending``.
+     - Closed. Each block bench and the function, linereg, compliance,
+       pd_sweep and headroom benches ran at five crossings
+       (``make crossings``, doc/crossings.rst). No block stopped working.
+       Compliance at 3.6 V reads up to 4.25 %, which no row binds (finding
+       14), and the M1 case is kept as the ff_wcs corner of
+       ``signoff/nenlad_schematic.toml`` (finding 11).
    * - 8
      - The CI estimate was short on the faults.
      - medium
      - Faults aimed at short benches (startup and stress).
      - per-check times of the CI run
-     - Met. ``.ci/run`` on a clean clone took 52 s on 8 cores: pytest
-       21 s, then spec 21 s and faults 5 s in ``signoff run``.
+     - Met. ``make test`` took 11.5 minutes on 8 cores, 533 s of it the
+       spec check of ``signoff/nenlad.toml`` on the extracted core and 70 s
+       its faults. The clean-clone times are in the closing record of the
+       CI run.
 
 3 Case of the second review
 ===========================
@@ -169,7 +175,9 @@ stage. Figures name the run that made them.
      - pd_sweep bench and project row pd_sweep_current (at most 30 uA) at
        every corner; block_pd bench and row pd_wake (at most 5 us); stress
        row at 3.6 V
-     - Fixed. pd_sweep reads STATUS_PD_SWEEP
+     - Fixed. pd_sweep reads 10.6, 4.5 and 23.7 uA at typical, slow and
+       fast, and at most 19.2 uA at the crossings. The stress row holds at
+       3.04 V.
    * - 11
      - M1's saturation margin is 41 mV at ff MOS with rhigh wcs, 125 C and
        3.6 V, under the 50 mV of the saturation_margin row.
@@ -179,7 +187,7 @@ stage. Figures name the run that made them.
      - saturation_margin in ``signoff/nenlad_schematic.toml``, whose project
        corner ff_wcs runs ff MOS with rhigh wcs at 2.0 and 3.6 V, -40 and
        125 C
-     - Fixed. STATUS_M1
+     - Fixed. The worst margin is 75 mV (M1, ff_wcs, 125 C, 3.6 V).
    * - 12
      - The headroom bench reads devices by instance name, which an extracted
        netlist renumbers.
@@ -203,7 +211,9 @@ stage. Figures name the run that made them.
        ``tools/ladder_netlist.py``).
      - LVS of both drawn blocks, every row of ``signoff/nenlad.toml`` on the
        extracted core
-     - STATUS_UNITS
+     - Fixed. LVS matches on both drawn blocks, and every row of
+       ``signoff/nenlad.toml`` but model_agreement, which is not built, is
+       met on the extracted ladder and sinks.
    * - 14
      - Compliance is bound at 2.0 V only. At 3.3 and 3.6 V and -40 C the
        outputs move 2.6 and 4.0 % over 0.6 V to VDD.
