@@ -1,8 +1,8 @@
 # NENLAD
 
-NENLAD is an untrimmed bias-current macro for industrial sensor-interface chips on IHP SG13G2. It sinks four currents of 1 uA from an unregulated 2.0 to 3.6 V rail over -40 to 125 C, and draws 9.4 uA at 3.3 V with its four outputs included. A static pin powers it down.
+NENLAD is an untrimmed bias-current macro for industrial sensor-interface chips on IHP SG13G2. It sinks four currents of 1 uA from an unregulated 2.0 to 3.6 V rail over -40 to 125 C, and draws 9.4 uA at 3.3 V with its four outputs included. A static pin powers it down. The input branch, ladder and sinks are drawn in Magic from the kit's generators and signed off on their extracted netlists.
 
-The reference is a four-peak Nagata current mirror. One input branch, an rhigh resistor Rin from VDD into the sg13_hv NMOS M1, carries Iin through a series rhigh ladder. Four sg13_hv NMOS (M2 to M5) take their gates from the cumulative taps of the ladder, so each gives a Nagata curve that peaks at its own input current. The peaks sit in steps of 2.62 to 3.00 with unequal heights, and their sum ISUM stays flat while supply, process and temperature move Iin against them. A cascoded PMOS mirror copies ISUM to IREF, and four cascoded NMOS sinks copy IREF to the outputs. The output follows 1/(R^2 K) like a constant-gm bias, so it is not held over temperature or process.
+The reference is a four-peak Nagata current mirror. One input branch, an rhigh resistor Rin from VDD into the sg13_hv NMOS M1, carries Iin through a series rhigh ladder. Four sg13_hv NMOS (M2 to M5) take their gates from the cumulative taps of the ladder, so each gives a Nagata curve that peaks at its own input current. The peaks sit in steps of 2.45 to 3.08 with unequal heights, and their sum ISUM stays flat while supply, process and temperature move Iin against them. A cascoded PMOS mirror copies ISUM to IREF, and four cascoded NMOS sinks copy IREF to the outputs. The output follows 1/(R^2 K) like a constant-gm bias, so it is not held over temperature or process.
 
 The circuit has no amplifier and no loop, so there is no stability row and no start-up circuit. Rin pulls TOP up as VDD rises.
 
@@ -35,13 +35,15 @@ The blocks are listed below, one SPICE subcircuit each in `circuit/`.
 
 | Block | Contents |
 |---|---|
-| nenlad_ladder | MPD, Rin (739 kohm), M1 (90/30 um), R1 to R4 (R'4 = 85.8 kohm), M2 to M5 (L = 30 um), TOP pull-down |
+| nenlad_ladder | MPD, Rin (153 rhigh segments, 738 kohm), M1 (14 units), R1 to R4 (2, 2, 4 and 7 segments), M2 to M5 (2, 4, 4 and 28 units), TOP pull-down; drawn |
 | nenlad_mirror | Sooch-stacked sg13_hv PMOS mirror, 1:1, gate pull-up |
-| nenlad_sinks | Sooch-stacked reference and four sinks, bottom devices 14/14 um, gate pull-down |
-| nenlad_pd | static CMOS buffer whose outputs swing from one rail to a diode-limited level |
+| nenlad_sinks | Sooch-stacked reference and four sinks, each stack two bottom units of 7/14 um and two cascode units of 14/7 um, gate pull-down; drawn |
+| nenlad_pd | static CMOS buffer with long input devices, whose outputs swing from one rail to a diode-limited level |
 | nenlad | top level, wire loads between blocks |
 
-Both mirrors use a Sooch stack: the cascode and the bottom device share the gate, so the cascode drop tracks Vdsat at every corner with no bias branch and no I*R drop. The PD buffer keeps every switch within the kit's 3.3 V gate-source maximum at 3.6 V. Only its input stage, whose gates sit on the PD pin, sees the full pin swing, and the pin's own stress is stated here for that reason.
+Every transistor unit of the ladder is 7.912 um by 30 um and every rhigh segment 0.5 um by 1.39 um, each a separate instance in the schematic, so schematic and extracted runs differ by wiring alone and each unit has its own mismatch draw. The unit counts come from `tools/refine_ladder.py --units`, which writes `nenlad/ladder.toml`, and `tools/ladder_netlist.py` types out `circuit/nenlad_ladder.spice` from it.
+
+Both mirrors use a Sooch stack: the cascode and the bottom device share the gate, so the cascode drop tracks Vdsat at every corner with no bias branch and no I*R drop. The PD buffer keeps every switch within the kit's 3.3 V gate-source maximum at 3.6 V. Only its input stage, whose gates sit on the PD pin, sees the full pin swing, and the pin's own stress is stated here for that reason. Its input devices are long, so that a PD level between the rails draws at most 24 uA of supply in all.
 
 ## 2 Pins
 
@@ -56,45 +58,74 @@ The macro has seven pins.
 
 ## 3 Results
 
-Every figure below was made by `make test` (`signoff run signoff/nenlad.toml`) on 2026-12-25, on the schematic netlists with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout and the model row has no figure. The corners are typical (tt, 3.3 V, 27 C), slow (ss with rhigh and cap wcs, 2.0 V, -40 C) and fast (ff with bcs, 3.6 V, 125 C).
+Every figure below was made by `make test` on 2026-12-25 unless its row names another run. In `signoff/nenlad.toml` the ladder and the sinks are simulated from their extracted layouts (Magic, capacitance only) and the mirror and PD buffer from their schematics with estimated wire loads. signoff labels such a mixed run "on the schematic", because two blocks stay schematic. The corners are typical (tt, 3.3 V, 27 C), slow (ss with rhigh and cap wcs, 2.0 V, -40 C) and fast (ff with bcs, 3.6 V, 125 C).
 
 The table gives the rows of the specification.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| line_regulation | at most 10 % p-p | 2.50 | 1.91 | 1.05 | met, schematic |
-| nominal_output | 0.95 to 1.05 uA | 1.001 | | | met, schematic |
-| supply_current | at most 20 uA | 9.42 | | | met, schematic |
-| compliance, 2.0 V | at most 1 % | | 0.65 (-40 C), 0.39 (125 C) | | met, schematic |
-| matching, 40 samples | sigma at most 1.5 % | 0.48 | | | met, schematic |
-| startup | at most 2 % | 5e-5 | 1.4e-3 | 1e-6 | met, schematic |
-| function_corners | 0.2 to 5.0 uA | 1.001 | 0.499 | 2.70 | met, schematic |
-| model_agreement | at most 3 % | | | | open, model not built |
-| process_spread (stretch), 27 C, 3.3 V | 0.65 to 1.40 uA | 1.001 | 0.752 | 1.455 | missed at fast |
-| output_noise (stretch), estimate from .noise | at most 1 nA rms | 0.34 | 0.25 | 0.56 | met, schematic |
-| temperature_drift (stretch), 3.3 V | reported | +117 % | +118 % | +117 % | reported |
+| Row | Limit | Typical | Slow | Fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| line_regulation | at most 10 % p-p | 3.58 | 4.66 | 1.68 | extracted core | met |
+| nominal_output | 0.95 to 1.05 uA | 0.982 | | | extracted core | met |
+| supply_current | at most 20 uA | 9.40 | | | extracted core | met |
+| compliance, 2.0 V | at most 1 % | | 0.64 (-40 C), 0.39 (125 C) | | extracted core | met |
+| matching, 40 samples | sigma at most 1.5 % | 0.48 | | | extracted core | met |
+| startup | at most 2 % | 7e-5 | 2.1e-3 | 1e-5 | extracted core | met |
+| function_corners | 0.2 to 5.0 uA | 0.982 | 0.506 | 2.60 | extracted core | met |
+| model_agreement | at most 3 % | | | | | open, model not built |
+| process_spread (stretch), 27 C, 3.3 V | 0.65 to 1.40 uA | 0.982 | 0.751 | 1.391 | extracted core | met |
+| output_noise (stretch), estimate from .noise | at most 1 nA rms | 0.33 | 0.25 | 0.55 | extracted core | met |
+| temperature_drift (stretch), 3.3 V | reported | +118 % | +118 % | +120 % | extracted core | reported |
 
 The project's own rows follow the design review and are listed below.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| power_down, supply current with PD high | at most 100 nA | 5.3 nA | fast |
-| matching_inner, IOUT2 against IOUT3 | sigma at most 1.5 % | 0.49 % | typical, 40 samples |
-| stress, both PD states at 3.6 V | at most 3.3 V | 3.04 V | fast process, -40 C |
-| saturation_margin, Vds less Vdsat | at least 0.05 V | 0.080 V (M1) | fast, 3.6 V, 125 C |
-| drain_modulation, ISUM node 0.8 to 2.4 V | at most 1 % | 0.79 % | slow |
-| startup_final, drift from 250 to 300 us | at most 0.2 % | 8e-5 % | slow |
-| noise_operating_point, stress_operating_point | at most 1 % | 4e-3 % | slow |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| power_down, supply current with PD high | at most 100 nA | 5.1 nA | fast | extracted core |
+| matching_inner, IOUT2 against IOUT3 | sigma at most 1.5 % | 0.49 % | typical, 40 samples | extracted core |
+| stress, both PD states at 3.6 V | at most 3.3 V | 3.04 V | fast process, -40 C | extracted core |
+| saturation_margin, Vds less Vdsat | at least 0.05 V | 0.075 V (M1) | ff MOS, rhigh wcs, 3.6 V, 125 C | schematic, `signoff/nenlad_schematic.toml` |
+| drain_modulation, ISUM node 0.8 to 2.4 V | at most 1 % | 0.84 % | slow | extracted ladder |
+| startup_final, drift from 250 to 300 us | at most 0.2 % | 1e-4 % | slow | extracted core |
+| noise_operating_point, stress_operating_point | at most 1 % | 7e-3 % | slow | extracted core |
+| pd_sweep_current, PD ramped between the rails | at most 30 uA | 23.7 uA | fast | extracted core |
+| pd_wake, PD fall to the slowest buffer output | at most 5 us | 2.26 us | slow | schematic PD buffer |
+| ladder_ripple, peak sum over 2.0 to 3.6 V | at most 8 % | 3.98 % | typical | extracted ladder, `signoff/nenlad_ladder.toml` |
+| sinks_ratio, each output against IREF | at most 2 % | 0.99 % | fast | extracted sinks, `signoff/nenlad_sinks.toml` |
+| sinks_compliance, 2.0 V, -40 and 125 C | at most 1 % | 0.63 % | fast process, -40 C | extracted sinks |
+| latchup_tie_distance (LU.b), own rule script | at most 20 um | 16.7 um, 16.0 um | ladder, sinks | drawn layout |
+| wide_metal_space, own rule script | margin at least 0 um | 1.06 um, 1.10 um | ladder, sinks | drawn layout |
 
-The compliance row is set at 2.0 V only. At 3.3 V (typical) and 3.6 V (fast), where the sweep runs to the higher supply, the outputs moved 2.6 % and 4.0 % at -40 C in `signoff sim signoff/nenlad.toml compliance --corner NAME` on the same day. These figures are not bound by any row.
+saturation_margin stays on the schematic because Vds less Vdsat is read from the devices' own operating parameters, which only schematic instance names reach. The schematics carry the same units as the drawn blocks, so their DC operating points differ by wiring alone. Its configuration adds the corners ff MOS with rhigh wcs (3.6 V, 125 C) and ss MOS with rhigh bcs (2.0 V, 125 C).
 
-The curves below were made by `make plots` (`tools/plots.py`) on the same netlists.
+Both drawn blocks pass the kit's DRC with no error and match their schematics in LVS. Their areas come from signoff (CELL.area_um2).
+
+| Block | Area | Layout |
+|---|---|---|
+| nenlad_ladder | 25,192 um2 | ![Ladder layout](doc/nenlad_ladder.png) |
+| nenlad_sinks | 4,810 um2 | ![Sinks layout](doc/nenlad_sinks.png) |
+
+The compliance row is set at 2.0 V only. The table below gives the outputs' shift from 0.6 V to VDD at each corner's own supply and both temperature ends, with the output resistance that it implies (the sweep over the shift times the mean output current), from `signoff sim signoff/nenlad.toml compliance --corner NAME --at temp=-40,125` on 2026-12-25, on the extracted core and with `--schematic`. No row binds the figures at 3.3 and 3.6 V.
+
+| Corner, supply | Temperature | Shift, extracted | Shift, schematic | Output resistance |
+|---|---|---|---|---|
+| slow, 2.0 V | -40 C | 0.641 % | 0.640 % | 431 Mohm |
+| slow, 2.0 V | 125 C | 0.386 % | 0.386 % | 255 Mohm |
+| typical, 3.3 V | -40 C | 2.54 % | 2.54 % | 158 Mohm |
+| typical, 3.3 V | 125 C | 1.69 % | 1.69 % | 88 Mohm |
+| fast, 3.6 V | -40 C | 3.96 % | 3.96 % | 78 Mohm |
+| fast, 3.6 V | 125 C | 2.71 % | 2.71 % | 43 Mohm |
+
+`make mismatch` (`signoff sim signoff/nenlad.toml matching --corner typical --samples 200`, seeds 1 to 200) ran on 2026-12-25 on the extracted ladder and sinks in 19 minutes on 8 cores. The sigma of IOUT1 against IOUT4 is 0.54 % and that of IOUT2 against IOUT3 0.55 %, against 0.48 and 0.49 % from the 40 samples of `make test`. The worst samples lie at -1.26 to +1.95 % and -1.27 to +1.47 %. The outputs themselves move together with a sigma of about 2.9 % (28 to 29 nA at 0.95 uA), set by the ladder and the mirror, which no row binds.
+
+The block benches ran at five crossings of process, passives, supply and temperature with `make crossings` on 2026-12-25, on the schematic netlists. Every figure is in [doc/crossings.rst](doc/crossings.rst). No block stopped working there. The worst line regulation at a crossing is 4.92 % (ff MOS with rhigh wcs), the worst M1 margin 75 mV, and compliance at 3.6 V reads up to 4.25 %, which no row binds.
+
+The curves below were made by `make plots` (`tools/plots.py`) on the schematic netlists on 2026-12-25.
 
 ![Output against supply](doc/output_vs_supply.png)
 
 ![Peak currents](doc/peak_currents.png)
 
-In the second plot the ladder is driven by an ideal current into TOP. Above about 8 uA M1 leaves saturation, so ISUM turns up. Over the corners the input stays between 1.2 and 6.5 uA.
+In the second plot the ladder is driven by an ideal current into TOP. Above about 8 uA M1 leaves saturation, so ISUM turns up. Over the corners and the refinement's crossings the input stays between 1.2 and 6.6 uA (ladder sweeps of `tools/refine_ladder.py` on the unit design, 2026-12-25).
 
 ## 4 Use
 
@@ -105,7 +136,16 @@ python3 -m pip install -r requirements.txt && make function
 make test
 ```
 
-`make test` runs pytest, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian and Python packages that these use and calls `make test`.
+`make test` runs pytest, draws the ladder and sinks into `build/layout/` (`make layout`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian and Python packages that these use and calls `make test`. On 8 cores `make test` takes about 12 minutes, most of it the extracted core in `signoff/nenlad.toml`.
+
+The configurations are listed below.
+
+| Configuration | Kind | Judges |
+|---|---|---|
+| `signoff/nenlad.toml` | models | every row of the specification and the project's rows on the extracted ladder and sinks, and the circuit faults |
+| `signoff/nenlad_ladder.toml` | analog | DRC, LVS and extraction of the drawn ladder, its block bench and the own rule script |
+| `signoff/nenlad_sinks.toml` | analog | DRC, LVS and extraction of the drawn sinks, their block bench, the own rule script and the layout fault |
+| `signoff/nenlad_schematic.toml` | models | saturation margins on the schematic, with two crossed corners |
 
 The project needs these tools, all present on this machine.
 
@@ -113,10 +153,11 @@ The project needs these tools, all present on this machine.
 |---|---|
 | signoff | the project's sign-off tool, see below |
 | ngspice 45 | every bench, the ladder refinement and the plots |
-| IHP SG13G2 kit under `$PDK_ROOT` | device models (sg13_hv, rhigh, cparasitic) |
-| Python 3.11 with numpy, scipy, matplotlib, pytest | sizing, measurement, refinement, plots, tests |
+| IHP SG13G2 kit under `$PDK_ROOT` | device models (sg13_hv, rhigh, cparasitic), Magic generators and rules |
+| Magic 8.3 | drawing the ladder and sinks from the kit's generators |
+| Python 3.11 with numpy, scipy, matplotlib, pytest, klayout | sizing, measurement, refinement, plots, layout rules, tests |
 
-`signoff` is the sign-off. Its last line decides, and only SIGNOFF PASS is signed off. The present verdict is SIGNOFF OPEN, because every item that fails is on the pending list.
+`signoff` is the sign-off. Its last line decides, and only SIGNOFF PASS is signed off. `signoff/nenlad.toml` reads SIGNOFF OPEN, because the one item that fails, model_agreement, is on the pending list. The other three configurations read SIGNOFF PASS.
 
 ## 5 Design steps
 
@@ -125,18 +166,24 @@ These targets run outside CI.
 | Target | Step |
 |---|---|
 | `make sizing` | square-law first cut of Rin, the ladder and the peak devices (`nenlad/sizing.py`) |
-| `make refine` | ngspice fit of the ladder and the peak widths over eight corners and crossings, with the step held between 2.6 and 3.0 (`tools/refine_ladder.py`, about 10 minutes) |
+| `make refine` | ngspice fit of the ladder and the peak widths over nine corners and crossings, with the step held between 2.6 and 3.0 and M1's margin at 80 mV (`tools/refine_ladder.py`, about 10 minutes) |
+| `make units` | refit of that result to whole rhigh segments and transistor units, written to `nenlad/ladder.toml` (`tools/refine_ladder.py --units`, about 5 minutes) |
+| `make decks` | types out `circuit/nenlad_ladder.spice` from `nenlad/ladder.toml` and `bench/headroom.spice`, both regular lists |
+| `make layout-plots` | the two layout pictures above |
+| `make crossings` | every block bench and the function, linereg, compliance, pd_sweep and headroom benches at five crossings, into `doc/crossings.rst` (about 3 minutes) |
+| `make mismatch` | 200 mismatch samples of the matching bench on the extracted core, seeds 1 to 200 (about 20 minutes) |
 | `make plots` | the two curves above |
-| `make decks` | types out `bench/headroom.spice`, whose device probes are a regular list |
 | `make function CORNER=slow` | the main job at another corner |
 
-The peak widths in `circuit/nenlad_ladder.spice` are those of `make refine` raised 1.3 %, because the fit holds the peak drains 1 V below VDD rather than at the real mirror input.
+The unit fit holds the typical peak sum at 1.013 uA with the peak drains 1 V below VDD, against 0.982 uA at the real mirror input in the function bench.
 
 ## 6 Open items
 
-`signoff/pending` lists every row not met and every part of the specification not built yet. It holds the model row and these parts: the drawn ladder and sinks, the own rule script for LU.b and wide-metal spacing, the Python model, the model-caught circuit fault and the layout fault, the crossing runs of each block's shortest bench, and the datasheet. The stretch row process_spread is missed at fast and is printed there as a comment, because signoff refuses a pending row for a stretch row.
+`signoff/pending` lists every row not met and every part of the specification not built yet. It holds the model_agreement row and three parts: the Python error and noise model, the circuit fault that the model must catch, and the datasheet.
 
-The planted faults in place are two circuit slips, each a patch in `tests/cases/faults/`. One feeds the pull-downs from the raw PD pin (caught by the stress row), and one puts 50 pF on the sink gate line (caught by the startup row).
+The planted faults are patches in `tests/cases/faults/`, each applied by signoff to a copy of the project. One feeds the pull-downs from the raw PD pin (caught by the stress row), one puts 50 pF on the sink gate line (caught by the startup row), and one leaves out the diode strap of a reference cascode unit in the sink layout (caught by LVS).
+
+The mirror and the PD buffer are not drawn. Their wire loads are estimates, and the saturation margins are judged on the schematic as stated above.
 
 ## 7 Files
 
@@ -145,11 +192,12 @@ The files are laid out as follows.
 | Path | Contents |
 |---|---|
 | `circuit/` | the five subcircuits |
-| `bench/` | one ngspice deck per row, and `load.spice`, the next-stage load of each output |
-| `nenlad/` | sizing script, stress measurement, device-line helpers |
-| `tools/` | ladder refinement and plots |
-| `signoff/` | configuration, locked limits, pending list |
+| `bench/` | one ngspice deck per row, a block bench per block (`block_*.spice`), and `load.spice`, the next-stage load of each output |
+| `layout/` | Magic Tcl scripts of the drawn blocks, the rhigh layer fix and the layout plots |
+| `nenlad/` | sizing script, unit counts of the ladder, stress, PD edge and layout rule measures, device-line helpers |
+| `tools/` | ladder refinement and netlist, crossings, plots |
+| `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest cases, inputs in `tests/cases/` |
-| `doc/` | design review table, design failures, plots |
+| `doc/` | design review table, design failures, crossings, plots and layout pictures |
 
 The reference for the technique is *Design Guidelines for an Improved Nagata Current Mirror Circuit* (conference slides, Gunma University, Kobayashi Laboratory, in Japanese), sections on the proposed circuit and the design guideline.
