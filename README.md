@@ -115,7 +115,7 @@ The compliance row is set at 2.0 V only. The table below gives the outputs' shif
 | fast, 3.6 V | -40 C | 3.96 % | 3.96 % | 78 Mohm |
 | fast, 3.6 V | 125 C | 2.71 % | 2.71 % | 43 Mohm |
 
-`make mismatch` (`signoff sim signoff/nenlad.toml matching --corner typical --samples 200`, seeds 1 to 200) ran on 2026-12-25 on the extracted ladder and sinks in 19 minutes on 8 cores. The sigma of IOUT1 against IOUT4 is 0.54 % and that of IOUT2 against IOUT3 0.55 %, against 0.48 and 0.49 % from the 40 samples of `make test`. The worst samples lie at -1.26 to +1.95 % and -1.27 to +1.47 %. The outputs themselves move together. IOUT1 has a mean of 0.913 uA and a sigma of 28.6 nA (3.1 %) over the 200 samples, read from each sample's log, against 0.982 uA with no mismatch. No row binds either figure. The cause of the lower mean has not been traced. A likely one is that mismatch moves the peaks away from the input current, and a sum of peaks can only fall when its operating point leaves a flat top.
+`make mismatch` (`signoff sim signoff/nenlad.toml matching --corner typical --samples 200`, seeds 1 to 200) ran on 2026-12-25 on the extracted ladder and sinks in 19 minutes on 8 cores. The sigma of IOUT1 against IOUT4 is 0.54 % and that of IOUT2 against IOUT3 0.55 %, against 0.48 and 0.49 % from the 40 samples of `make test`. The worst samples lie at -1.26 to +1.95 % and -1.27 to +1.47 %. The outputs themselves move together. IOUT1 has a mean of 0.913 uA and a sigma of 28.6 nA (3.1 %) over the 200 samples, read from each sample's log, against 0.982 uA with no mismatch. No row binds either figure. The cause of the lower mean has not been traced. One possible cause, not checked, is that threshold mismatch between M1 and the peak devices moves every peak against the input current, and near the top of a peak any move lowers the sum.
 
 The block benches ran at five crossings of process, passives, supply and temperature with `make crossings` on 2026-12-25, on the schematic netlists. Every figure is in [doc/crossings.rst](doc/crossings.rst). No block stopped working there. The worst line regulation at a crossing is 4.92 % (ff MOS with rhigh wcs), the worst M1 margin 75 mV, and compliance at 3.6 V reads up to 4.25 %, which no row binds.
 
