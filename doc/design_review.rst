@@ -113,8 +113,8 @@ The table carries the eight findings of the plan review forward.
      - per-check times of the CI run
      - Met. ``make test`` took 11.5 minutes on 8 cores, 533 s of it the
        spec check of ``signoff/nenlad.toml`` on the extracted core and 70 s
-       its faults. The clean-clone times are in the closing record of the
-       CI run.
+       its faults. The compliance bench was cut to one copy of the macro to
+       get there (doc/failures.rst, entry 16).
 
 3 Case of the second review
 ===========================

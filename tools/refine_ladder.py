@@ -48,8 +48,6 @@ FINGER_LOW, FINGER_HIGH = 3.0, 15.0
 MOST_PEAK_UNITS = 48
 ISUM_TARGET_UA = 1.013
 SCALE_STEPS = 8
-FIXED_COUNTS = None
-CASES_TYPICAL = "typical"
 
 
 # ----------------------------------------------------------------------------
@@ -266,16 +264,17 @@ def whole_units(sweeps, widths_um, unit_device_um):
     return best
 
 
-def quantize(base, continuous):
-    """Whole resistor segments and transistor units near a continuous fit."""
+def quantize(base, continuous, fixed=None):
+    """Whole resistor segments and transistor units near a continuous fit,
+    with the ladder counts and segment length searched unless fixed."""
     ladder_ohms = [rhigh_ohms(length) for length in continuous["ladder"]]
     rin_ohms = (RIN_BENDS + 1) * rhigh_ohms(continuous["rin"])
     results = []
-    for counts in ([] if FIXED_COUNTS else ladder_counts(ladder_ohms, MOST_LADDER_SEGMENTS)[:LADDER_CANDIDATES]):
+    for counts in ([] if fixed else ladder_counts(ladder_ohms, MOST_LADDER_SEGMENTS)[:LADDER_CANDIDATES]):
         cost, segment = best_segment(base, counts, sum(ladder_ohms), rin_ohms)
         print(f"counts {counts} segment {segment:.2f} um cost {cost:.2f}", flush=True)
         results.append((cost, counts, segment))
-    _, counts, segment = min(results) if results else (0, *FIXED_COUNTS)
+    _, counts, segment = min(results) if results else (0, *fixed)
     design = with_segment(base, counts, segment, rin_ohms)
 
     # Peak and input units of one finger width, scaled for the typical sum
@@ -324,7 +323,7 @@ def set_finger(design):
     def typical_sum(finger):
         trial = dict(design, unit_width=finger)
         multiples = np.array(design["peak_units"]) * finger / design["length"]
-        return (supply_sweep(trial, CASES_TYPICAL)["unit"] @ multiples).mean() * 1e6 - ISUM_TARGET_UA
+        return (supply_sweep(trial, "typical")["unit"] @ multiples).mean() * 1e6 - ISUM_TARGET_UA
 
     finger = design["unit_width"]
     points = [(finger, typical_sum(finger)), (1.02 * finger, typical_sum(1.02 * finger))]
@@ -423,11 +422,9 @@ def main():
     write_spiceinit(RUN)
     base = dict(length=args.length, m1_width=args.m1_width, m1_fingers=args.m1_fingers)
     if args.units:
-        global FIXED_COUNTS
-        if args.counts:
-            FIXED_COUNTS = (tuple(int(n) for n in args.counts[:4]), args.counts[4])
+        fixed = (tuple(int(n) for n in args.counts[:4]), args.counts[4]) if args.counts else None
         continuous = json.loads((RUN / "ladder.json").read_text())["design"]
-        design = quantize(base, continuous)
+        design = quantize(base, continuous, fixed)
         print(unit_report(design))
         UNITS.write_text(units_toml(design))
         return 0
