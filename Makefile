@@ -56,7 +56,7 @@ layout-plots: layout
 	for cell in $(CELLS); do python3 layout/plot_layout.py $$cell || exit 1; done
 
 # Block benches at the corner crossings, into doc/crossings.rst
-crossings: layout
+crossings:
 	python3 tools/crossings.py
 
 # 200 mismatch samples of the extracted core, seeds 1 to 200

@@ -30,3 +30,15 @@ proc hline {layer x0 x1 y} {
 proc vline {layer x y0 y1} {
     rect $layer [expr {$x - 0.18}] [expr {min($y0, $y1) - 0.22}] [expr {$x + 0.18}] [expr {max($y0, $y1) + 0.22}]
 }
+
+# hv substrate ring on the box's outline
+# The ring's 0.30 um diffusion gives thick oxide of 0.84 um along its top and
+# bottom, under TGO.f. Widening the diffusion to 0.34 um on every side mends it.
+proc hv_ring {x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    sg13g2::hvsubconn_guard_draw
+    rect hvpsd [expr {$x0 - 0.17}] [expr {$y0 - 0.17}] [expr {$x1 + 0.17}] [expr {$y0 + 0.17}]
+    rect hvpsd [expr {$x0 - 0.17}] [expr {$y1 - 0.17}] [expr {$x1 + 0.17}] [expr {$y1 + 0.17}]
+    rect hvpsd [expr {$x0 - 0.17}] [expr {$y0 - 0.17}] [expr {$x0 + 0.17}] [expr {$y1 + 0.17}]
+    rect hvpsd [expr {$x1 - 0.17}] [expr {$y0 - 0.17}] [expr {$x1 + 0.17}] [expr {$y1 + 0.17}]
+}

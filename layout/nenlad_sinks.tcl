@@ -64,17 +64,9 @@ place $switch 0 $pull_x $row2
 # Substrate ties
 # ----------------------------------------------------------------------------
 
-box values [lindex $ring_x 0] [lindex $ring_y 0] [lindex $ring_x 1] [lindex $ring_y 1]
-sg13g2::hvsubconn_guard_draw
-
-# The ring's 0.30 um diffusion gives thick oxide of 0.84 um along its top and
-# bottom, under TGO.f. Widening the diffusion to 0.34 um on every side mends it.
 lassign $ring_x x0 x1
 lassign $ring_y y0 y1
-rect hvpsd [expr {$x0 - 0.17}] [expr {$y0 - 0.17}] [expr {$x1 + 0.17}] [expr {$y0 + 0.17}]
-rect hvpsd [expr {$x0 - 0.17}] [expr {$y1 - 0.17}] [expr {$x1 + 0.17}] [expr {$y1 + 0.17}]
-rect hvpsd [expr {$x0 - 0.17}] [expr {$y0 - 0.17}] [expr {$x0 + 0.17}] [expr {$y1 + 0.17}]
-rect hvpsd [expr {$x1 - 0.17}] [expr {$y0 - 0.17}] [expr {$x1 + 0.17}] [expr {$y1 + 0.17}]
+hv_ring $x0 $y0 $x1 $y1
 
 # Centre strip keeps the inner rows within 20 um of a tie (LU.b)
 box values [lindex $ring_x 0] -0.08 [lindex $ring_x 1] 0.08
