@@ -4,11 +4,13 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
+JOBS    ?= 2
 
 CELLS   := nenlad_ladder nenlad_sinks
 MAGICRC := $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: function test pytest signoff sizing refine units decks plots layout layout-plots crossings mismatch clean
+.PHONY: function test pytest signoff sizing refine units decks plots layout layout-plots crossings mismatch noise-record \
+        model-mismatch model-temperature model-process model-plots clean
 
 # Main job, the function bench at one corner
 function: layout
@@ -62,6 +64,23 @@ crossings:
 # 200 mismatch samples of the extracted core, seeds 1 to 200
 mismatch: layout
 	signoff sim signoff/nenlad.toml matching --corner typical --samples 200
+
+# Model noise cascade against the macro's .noise, into doc/noise_spectrum.png
+noise-record: layout
+	python3 tools/noise_record.py
+
+# Model records against the extracted macro, runs in build/records
+model-mismatch: layout
+	python3 tools/model_records.py -j $(JOBS) mismatch
+
+model-temperature: layout
+	python3 tools/model_records.py temperature
+
+model-process: layout
+	python3 tools/model_records.py process
+
+model-plots: layout
+	python3 tools/model_records.py plots
 
 clean:
 	rm -rf build

@@ -212,8 +212,8 @@ stage. Figures name the run that made them.
      - LVS of both drawn blocks, every row of ``signoff/nenlad.toml`` on the
        extracted core
      - Fixed. LVS matches on both drawn blocks, and every row of
-       ``signoff/nenlad.toml`` but model_agreement, which is not built, is
-       met on the extracted ladder and sinks.
+       ``signoff/nenlad.toml`` is met on the extracted ladder and sinks,
+       model_agreement included.
    * - 14
      - Compliance is bound at 2.0 V only. At 3.3 and 3.6 V and -40 C the
        outputs move 2.6 and 4.0 % over 0.6 V to VDD.

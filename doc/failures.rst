@@ -243,3 +243,34 @@ current, so the outputs do not load one another, and the bench now sweeps
 all four outputs of one copy together. On the schematic at slow the two
 forms read 0.636 and 0.640 % at -40 C and 0.384 and 0.386 % at 125 C, the
 single copy a little higher. On the extracted core the run takes 54 s.
+
+17 Unit device fitted alone
+===========================
+
+The first fit of the error model took the EKV unit (Ispec, n, Vt and a
+mobility term) from the peak devices' own current against gate voltage, and
+set M1 apart by one threshold offset. The fit held each device within 0.9 %,
+but the offset of M1 then varied by 2.2 mV over the supply sweep, and the
+peak sum from the model missed the block run by up to 1.7 % at typical
+(ladder block run of ``nenlad.model_bench``, 2026-12-25). The sum amplifies
+any error in V(TOP) less the tap drop by the peaks' gm, about 15 /V. The fit
+now targets the four Nagata curves against Iin, in which the unit threshold
+cancels, with Ispec, n and M1's offset free and no mobility term. The sum
+then misses the block run by at most 0.63 % at the three corners, and the
+threshold follows from V(TOP) afterwards.
+
+18 Mean output under mismatch
+=============================
+
+The 200-sample mismatch run read a mean IOUT1 of 0.913 uA against 0.982 uA
+with no mismatch. A Monte Carlo run of one rhigh segment (0.5 by 1.39 um,
+300 samples with the kit's mismatch library at typical) read a mean of
+5099 ohm against 4823 ohm without it, and a 2 by 5.56 um segment 1.5 % high.
+In both cases the shift is one sigma of the segment's mismatch. The kit draws
+the sheet-resistance count of rhigh as gauss(1, 1), so the draw has a mean
+of one standard deviation rather than zero. Every segment of a mismatch run
+reads about 6.2 % high, and the output, which follows 1/R^2, falls by about
+8 %. The error model reads that mean from the kit's library and gives a mean
+output of 0.901 uA at typical over 300 samples. The design is unchanged. The
+shift belongs to the kit's mismatch library, and the nominal corners do not
+carry it.

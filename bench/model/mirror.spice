@@ -1,0 +1,24 @@
+* NENLAD model bench, mirror block
+* ----------------------------------------------------------------------------
+* mirror.spice  nenlad_mirror over input current and output voltage
+* ----------------------------------------------------------------------------
+* Included after the corner's header and cells. Every mirror voltage is
+* taken from VDD, so one supply serves the whole span.
+
+* Supply and drive
+VDD  VDD  0 DC {supply_v}
+VPDB PDB  0 DC {supply_v}
+ISUM ISUMS 0 DC 1u
+VIN  ISUM ISUMS 0
+VOUT IREF 0 DC 1
+
+XMIRROR VDD PDB ISUM IREF nenlad_mirror
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Output voltage inner, input current outer
+dc VOUT 0.2 3.2 0.05 ISUM 0.3u 3u 0.1u
+wrdata mirror.txt i(VIN) v(ISUM) i(VOUT)
+.endc

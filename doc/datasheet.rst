@@ -1,0 +1,681 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  NENLAD bias-current macro datasheet
+.. ----------------------------------------------------------------------------
+
+================
+NENLAD datasheet
+================
+
+1 Description
+=============
+
+NENLAD is an untrimmed bias-current macro on IHP SG13G2. It sinks four
+currents of 1 uA from an unregulated rail of 2.0 to 3.6 V over -40 to 125 C
+and draws 9.4 uA at 3.3 V and 27 C, the four outputs included. A static pin
+powers it down.
+
+The reference is a four-peak Nagata current mirror. The input branch is an
+rhigh resistor Rin from VDD into the sg13_hv NMOS M1, and its current Iin
+flows through a series rhigh ladder R1 to R4 between the gate of M1 (TOP) and
+its drain (FOOT). The peak devices M2 to M5 take their gates from the
+cumulative taps of the ladder. Each gives a Nagata curve that peaks at a
+different input current, and the four peaks are placed in steps of 2.45 to
+3.08 with unequal heights. Their sum ISUM stays flat while supply, process and
+temperature move Iin against the peaks. The technique follows *Design
+Guidelines for an Improved Nagata Current Mirror Circuit* (conference slides,
+Gunma University, Kobayashi Laboratory, in Japanese), sections on the
+proposed circuit and the design guideline.
+
+A cascoded PMOS mirror copies ISUM to IREF, and four cascoded NMOS sinks
+copy IREF to the outputs. Both mirrors are Sooch stacks, in which cascode and
+bottom device share the gate, so the cascode drop tracks Vdsat at each
+corner with no bias branch. The output follows 1/(R^2 K) like a constant-gm
+bias and is not held over temperature or process. There is no amplifier and
+no loop, so the macro needs neither a stability margin nor a start-up
+circuit. Rin pulls TOP up as VDD rises.
+
+The block diagram shows the signal path from the ladder through the two
+mirrors to the outputs.
+
+::
+
+    VDD ──┬─────────────────┬───────────────────────────┐
+          │                 │                           │
+       [MPD] PDG      nenlad_mirror                next stage
+          │           ISUM ──► IREF                     │
+         Rin            ▲        │                      │
+          │             │        ▼                      │
+    TOP ──┤ gate M1     │     nenlad_sinks ──► IOUT1..IOUT4
+         R1             │
+    T1  ──┼── M2 ───────┤
+         R2             │
+    T2  ──┼── M3 ───────┤   nenlad_ladder
+         R3             │
+    T3  ──┼── M4 ───────┤
+         R4             │
+    FOOT ─┴── M5 ───────┘
+      drain M1, source VSS
+
+    PD ──► nenlad_pd ──► PDG (MPD), PDB (mirror pull-up), PDN (pull-downs)
+
+The macro is built from the blocks below, each one SPICE subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 64 20
+
+   * - Block
+     - Contents
+     - Layout
+   * - nenlad_ladder
+     - Supply switch MPD, Rin of 153 rhigh segments (738 kohm), M1 of 14
+       units, R1 to R4 of 2, 2, 4 and 7 segments, M2 to M5 of 2, 4, 4 and 28
+       units, and the TOP pull-down. A transistor unit is 7.912 um by 30 um
+       and a segment 0.5 um by 1.39 um.
+     - drawn
+   * - nenlad_mirror
+     - Sooch-stacked sg13_hv PMOS mirror, 1:1, with a gate pull-up for
+       power-down
+     - schematic only
+   * - nenlad_sinks
+     - Sooch-stacked reference and four sinks. Each stack has two bottom
+       units of 7/14 um and two cascode units of 14/7 um. A gate pull-down
+       serves power-down.
+     - drawn
+   * - nenlad_pd
+     - Static CMOS buffer with long input devices. Its outputs swing from
+       one rail to a diode-limited level.
+     - schematic only
+   * - nenlad
+     - Top level with the wire loads between blocks
+     - not drawn
+
+The peak currents of the typical ladder are plotted below against Iin. For
+this plot alone the ladder is driven by an ideal current into TOP. Above
+about 8 uA M1 leaves saturation and ISUM turns up. Over the corners and the
+crossings Iin stays between 1.2 and 6.6 uA (ladder sweeps of
+``tools/refine_ladder.py`` on the unit design, schematic, 2026-12-25).
+
+.. figure:: peak_currents.png
+
+   Peak currents and their sum at the typical corner, schematic netlist
+   (``make plots``, 2026-12-25).
+
+2 Pins
+======
+
+The macro has seven pins.
+
+===============  =========  ====================================================
+Pin              Direction  Description
+===============  =========  ====================================================
+VDD              supply     2.0 to 3.6 V, unregulated
+VSS              supply     ground and substrate
+PD               input      power-down, active high, static, levels of VDD
+IOUT1 to IOUT4   output     1 uA sinks, compliant from 0.6 V to VDD
+===============  =========  ====================================================
+
+3 Operating conditions
+======================
+
+The characteristics of section 4 were simulated under the conditions below.
+The testbenches drive VDD through 10 ohm and PD through 10 kohm.
+
+=================  ======================  ==================================
+Parameter          Range                   Note
+=================  ======================  ==================================
+Supply VDD         2.0 to 3.6 V            unregulated
+Temperature        -40 to 125 C
+Output voltage     0.6 V to VDD            compliance range of each output
+PD, enabled        VSS                     static
+PD, powered down   VDD                     static, edges of 100 ns simulated
+Load per output    PMOS diode from VDD     sg13_hv, 4 um / 2 um, 100 fF wire
+=================  ======================  ==================================
+
+The load stands for the input of a typical next-stage bias mirror. PD must
+sit at a rail. The two input stages of nenlad_pd switch near 0.45 VDD and
+0.6 VDD by design, and PD ramped slowly between the rails draws up to
+23.7 uA (section 4.3).
+
+Over the supply and temperature range, M1 to M5, the PMOS output cascode and
+the sink cascodes keep at least 0.075 V of Vds above Vdsat, against the
+0.05 V required (M1, ff MOS with rhigh wcs, 3.6 V, 125 C, run C on the
+schematic).
+
+4 Electrical characteristics
+============================
+
+The three corners of the sign-off are defined below. Passives are rhigh and
+the capacitors.
+
+=========  =======  ========  ======  ===========
+Corner     MOS      Passives  VDD     Temperature
+=========  =======  ========  ======  ===========
+typical    tt       typical   3.3 V   27 C
+slow       ss       wcs       2.0 V   -40 C
+fast       ff       bcs       3.6 V   125 C
+=========  =======  ========  ======  ===========
+
+Every figure names its run in the last column of its table. The runs are
+listed below, all of 2026-12-25. In the extracted core the ladder and the
+sinks are simulated from their extracted layouts (Magic, capacitance only)
+and the mirror and PD buffer from their schematics with estimated wire
+loads. signoff prints such a run as "on the schematic" because two blocks
+stay schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60 34
+
+   * - Run
+     - Command
+     - Netlist
+   * - A
+     - ``make test``, configuration ``signoff/nenlad.toml``
+     - extracted core
+   * - B
+     - ``make test``, configurations ``signoff/nenlad_ladder.toml`` and
+       ``signoff/nenlad_sinks.toml``
+     - extracted ladder or sinks, alone on its block testbench
+   * - C
+     - ``make test``, configuration ``signoff/nenlad_schematic.toml``
+     - schematic
+   * - D
+     - ``signoff sim signoff/nenlad.toml compliance --corner NAME --at
+       temp=-40,125``, also with ``--schematic``
+     - extracted core and schematic
+   * - E
+     - ``make mismatch``, 200 samples at typical, seeds 1 to 200
+     - extracted core
+   * - F
+     - ``signoff sim signoff/nenlad.toml function --corner slow`` and
+       ``--corner fast``, and ``stress --corner fast --at temp=-40``
+     - extracted core
+   * - G
+     - ``make crossings``, five crossings of MOS, passives, supply and
+       temperature
+     - schematic
+   * - H
+     - ``make model-plots`` and ``make model-process``, the model bench of
+       run A at each corner with its block runs
+     - model and extracted core
+   * - I
+     - ``make model-mismatch``, 1000 model samples (seed 20261225) and the
+       matching bench at 40 samples, seeds 1 to 40
+     - model and extracted core
+   * - J
+     - ``make model-temperature``, the model bench at seven temperatures,
+       typical process
+     - model and extracted core
+   * - K
+     - ``make noise-record``, the block ``.noise`` runs and the macro's
+       ``.noise`` at each corner
+     - model and extracted core
+
+A limit set by the specification is marked "spec". The sign-off limits file
+adds the output at every corner ("sign-off"), and the design review adds the
+rows marked "project". A stretch limit gates nothing.
+
+4.1 Nominal output
+------------------
+
+The table gives the output current after power-up and a power-down cycle,
+and the systematic error of the sinks against IREF. All four outputs read
+the same to the digits shown.
+
+==========================================  =====  =====  ========  =======  =====  =====  ====
+Parameter                                   Min    Max    Set by    Typical  Slow   Fast   Run
+==========================================  =====  =====  ========  =======  =====  =====  ====
+Output at 3.3 V and 27 C, untrimmed (uA)    0.95   1.05   spec      0.982                  A
+Output at the corner (uA)                   0.2    5.0    sign-off  0.982    0.506  2.597  A
+Sink against IREF, worst output (%)                2      project   0.63     0.13   0.99   B
+==========================================  =====  =====  ========  =======  =====  =====  ====
+
+4.2 Line regulation
+-------------------
+
+The table gives the change of each output as VDD moves from 2.0 to 3.6 V at
+the corner's process and temperature, with the two budget rows behind it.
+
+==========================================  =====  =====  ========  =======  =====  =====  ====
+Parameter                                   Min    Max    Set by    Typical  Slow   Fast   Run
+==========================================  =====  =====  ========  =======  =====  =====  ====
+Output, peak to peak (%)                           10     spec      3.58     4.66   1.68   A
+Peak sum of the ladder, peak to peak (%)           8      project   3.98     3.92   1.84   B
+Peak sum, ISUM node from 0.8 to 2.4 V (%)          1      project   0.65     0.84   0.47   A
+==========================================  =====  =====  ========  =======  =====  =====  ====
+
+At the five crossings of run G the worst line regulation is 4.92 % (ff MOS
+with wcs passives, -40 C). The curves below show the first output over the
+supply at each corner.
+
+.. figure:: output_vs_supply.png
+
+   IOUT1 against VDD at the three corners, schematic netlist
+   (``make plots``, 2026-12-25).
+
+4.3 Supply current
+------------------
+
+The table gives the supply current with the four outputs loaded and their
+currents included. The typical figures come from run A and the slow and
+fast supply currents from run F.
+
+==========================================  =====  =====  ========  =======  =====  =====  ====
+Parameter                                   Min    Max    Set by    Typical  Slow   Fast   Run
+==========================================  =====  =====  ========  =======  =====  =====  ====
+Supply current at the corner (uA)                  20     spec      9.40     4.25   22.13  A, F
+Supply current at 3.3 V and 27 C (uA)                               9.40     7.32   12.97  A, F
+Supply current with PD high (nA)                   100    project   0.196    0.144  5.15   A
+Largest supply current, PD ramped (uA)             30     project   10.6     4.52   23.7   A
+==========================================  =====  =====  ========  =======  =====  =====  ====
+
+In the last row PD ramps from 0 to VDD and back in 1 ms each way. The
+specification sets the 20 uA limit at the typical corner only. At the
+fast corner, 3.6 V and 125 C, the macro draws 22.1 uA, of which the four
+outputs take 10.4 uA.
+
+4.4 Compliance and output resistance
+------------------------------------
+
+The specification binds compliance at the slow corner and 2.0 V. The table
+gives that row, the shift of each output as its node is swept from 0.6 V to
+VDD.
+
+==========================================  =====  =====  ========  ============  ============  ====
+Parameter                                   Min    Max    Set by    Slow, -40 C   Slow, 125 C   Run
+==========================================  =====  =====  ========  ============  ============  ====
+Output shift, 0.6 V to VDD (%)                     1      spec      0.641         0.386         A
+==========================================  =====  =====  ========  ============  ============  ====
+
+The next table gives the same shift at the supply of each corner and both
+ends of the temperature range, with the output resistance that it implies
+(the swept voltage divided by the current change, which is the shift times
+the mean output). No limit applies
+at 3.3 and 3.6 V.
+
+===============  ===========  ================  ================  ==================  ====
+Corner, VDD      Temperature  Shift, extracted  Shift, schematic  Output resistance   Run
+===============  ===========  ================  ================  ==================  ====
+slow, 2.0 V      -40 C        0.641 %           0.640 %           431 Mohm            D
+slow, 2.0 V      125 C        0.386 %           0.386 %           255 Mohm            D
+typical, 3.3 V   -40 C        2.54 %            2.54 %            158 Mohm            D
+typical, 3.3 V   125 C        1.69 %            1.69 %            88 Mohm             D
+fast, 3.6 V      -40 C        3.96 %            3.96 %            78 Mohm             D
+fast, 3.6 V      125 C        2.71 %            2.71 %            43 Mohm             D
+===============  ===========  ================  ================  ==================  ====
+
+The extracted sinks alone on their block testbench shift at most 0.63 % at
+2.0 V at all three corners and both temperature ends (run B, project limit of
+1 %). At the crossings of run G the shift at 3.6 V reaches 4.25 %.
+
+4.5 Matching
+------------
+
+The output-to-output error is the difference of two outputs over the mean
+of all four. The table gives its spread and that of the first output at the
+typical corner.
+
+==========================================  =====  =====  ========  ==============  ====
+Parameter                                   Min    Max    Set by    Typical         Run
+==========================================  =====  =====  ========  ==============  ====
+Sigma, IOUT1 to IOUT4, 40 samples (%)              1.5    spec      0.48            A
+Sigma, IOUT2 to IOUT3, 40 samples (%)              1.5    project   0.49            A
+Sigma, IOUT1 to IOUT4, 200 samples (%)                              0.54            E
+Sigma, IOUT2 to IOUT3, 200 samples (%)                              0.55            E
+Range, IOUT1 to IOUT4, 200 samples (%)                              -1.26 to 1.95   E
+Range, IOUT2 to IOUT3, 200 samples (%)                              -1.27 to 1.47   E
+IOUT1 mean, 200 samples (uA)                                        0.913           E
+IOUT1 sigma, 200 samples (nA)                                       28.6            E
+==========================================  =====  =====  ========  ==============  ====
+
+Under mismatch the four outputs move together, and their mean of 0.913 uA lies
+7 % below the 0.982 uA read without mismatch. The kit's mismatch library
+draws every rhigh segment about one sigma (6.2 % for a 0.5 by 1.39 um
+segment) above its nominal value, and the output, which falls as R rises,
+drops by about 8 % in the model for that shift alone. The nominal
+corners do not carry that shift (doc/failures.rst, entry 18).
+
+4.6 Start-up
+------------
+
+The supply ramps from 0 V to the corner's VDD in 10 us through 10 ohm. The
+table gives the settling of the outputs and the wake-up of the PD buffer,
+which is a schematic in all runs.
+
+==========================================  =====  =====  ========  =======  =======  =======  ====
+Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
+==========================================  =====  =====  ========  =======  =======  =======  ====
+Output error, 50 us after the ramp (%)             2      spec      6.8e-5   2.1e-3   1.1e-5   A
+Final value drift, 250 to 300 us (%)               0.2    project   0        9.9e-5   0        A
+PD buffer wake-up (us)                             5      project   0.121    2.26     0.038    A
+==========================================  =====  =====  ========  =======  =======  =======  ====
+
+The output error is the largest distance of any output from its final value
+between 50 us after the ramp and the end of the run at 300 us. The final value
+is the mean of 250 to 300 us. The wake-up runs from the fall of PD until the
+slowest PD buffer output is 90 % of the way to its enabled level. A planted
+copy with 50 pF on the sink gate line reads 100 % at slow and fails the
+start-up row (run A).
+
+4.7 Output noise
+----------------
+
+The table gives the output current noise from 1 Hz to 100 kHz, the larger
+of IOUT1 and IOUT4. It is an estimate from ``.noise`` about the operating
+point, because ngspice devices are silent in a transient. The operating
+point is checked against a transient settled from zero.
+
+==========================================  =====  =====  ========  =======  =======  =======  ====
+Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
+==========================================  =====  =====  ========  =======  =======  =======  ====
+Output noise, 1 Hz to 100 kHz (nA rms)             1      stretch   0.33     0.25     0.55     A
+Operating point against transient (%)              1      project   1.9e-4   6.5e-3   1.1e-5   A
+==========================================  =====  =====  ========  =======  =======  =======  ====
+
+4.8 Temperature drift
+---------------------
+
+The table gives the output change from -40 to 125 C over its value at 25 C,
+with VDD at 3.3 V and the corner's MOS and passives. The row is reported and
+not bound.
+
+==========================================  =====  =====  ========  =======  =======  =======  ====
+Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
+==========================================  =====  =====  ========  =======  =======  =======  ====
+Output change, -40 to 125 C (%)                           stretch   +118.2   +117.9   +119.7   A
+==========================================  =====  =====  ========  =======  =======  =======  ====
+
+4.9 Process spread
+------------------
+
+The table gives the output at 3.3 V and 27 C at each corner's MOS and
+passives.
+
+==========================================  =====  =====  ========  =======  =======  =======  ====
+Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
+==========================================  =====  =====  ========  =======  =======  =======  ====
+Output at 3.3 V and 27 C (uA)               0.65   1.40   stretch   0.982    0.751    1.391    A
+==========================================  =====  =====  ========  =======  =======  =======  ====
+
+With the passives crossed against the MOS (run G, schematic) the output at
+3.3 V and 27 C spans 0.718 uA (ff MOS with wcs passives) to 1.464 uA (ss MOS
+with bcs passives). The second lies above the stretch window.
+
+5 Gate stress of the PD input stage
+===================================
+
+The kit allows 3.3 V from gate to source on sg13_hv devices, which VDD
+exceeds above 3.3 V. The PD buffer therefore drives MPD and the pull-up and
+pull-down switches with diode-limited levels. Only its input stage (XMINPA,
+XMINPB, XMINNA and XMINNB in nenlad_pd) has its gates on the PD pin, so it
+sees the full pin swing.
+
+The table gives the largest gate voltage at VDD = 3.6 V. Gate-source voltage
+is counted always and gate-drain voltage while the device conducts. Both PD
+states are judged at their DC operating points. Run F covers the input stage
+at the fast corner and -40 C only.
+
+==========================================  =====  =====  ========  =======  =======  =======  ====
+Devices                                     Min    Max    Set by    Typical  Slow     Fast     Run
+==========================================  =====  =====  ========  =======  =======  =======  ====
+Outside the input stage, -40 C (V)                 3.3    project   3.00     2.93     3.04     A
+Outside the input stage, 125 C (V)                 3.3    project   2.97     2.96     2.99     A
+Input stage PMOS, PD low, -40 C (V)                                                   3.60     F
+Input stage NMOS, PD high, -40 C (V)                                                  3.60     F
+==========================================  =====  =====  ========  =======  =======  =======  ====
+
+The worst device outside the input stage is the TOP pull-down, whose gate
+sits on PDN in power-down. A planted copy whose pull-downs take the raw PD
+pin reads 3.60 V and fails the stress row (run A). The input-stage rows come
+from the stress measure (``python3 -m nenlad.stress``) run again on the
+operating points of run F, with only the other device type of the input
+stage excluded.
+
+With VDD above 3.3 V the two PMOS inputs exceed the kit's maximum while the
+macro is enabled, and the two NMOS inputs while it is powered down, by up to
+0.3 V for as long as the state lasts. Their lifetime under that stress has
+not been assessed. Where the kit's maximum must hold on every device, VDD
+must stay at or below 3.3 V.
+
+6 Area
+======
+
+The ladder and the sinks are drawn. Both pass the kit's DRC with no error
+and match their schematics in LVS, and their areas are the figures
+``CELL.area_um2`` that signoff reports in run B. The mirror and the PD buffer
+are not drawn, so their area is estimated. The device area of a netlist is
+the sum over all MOS of W times L plus its source and drain areas (``as``
+and ``ad``), with rhigh segments counted at W times L. The estimate is the
+device area times a spacing factor of 2.3, the ratio of drawn to device area
+of the sinks (4,810 over 2,106 um2). The ladder gives 1.97 by the same rule.
+
+The table gives the area of each block and the total.
+
+===============  =================  ==============  =============  ================
+Block            Device area (um2)  Spacing factor  Area (um2)     Source
+===============  =================  ==============  =============  ================
+nenlad_ladder    12,776                             25,192         drawn, run B
+nenlad_sinks     2,106                              4,810          drawn, run B
+nenlad_mirror    689                2.3             1,585          estimate
+nenlad_pd        63                 2.3             145            estimate
+Total                                               31,732         0.032 mm2
+===============  =================  ==============  =============  ================
+
+The PD buffer estimate is the least certain, because its sixteen devices are
+small and their spacing, not their area, sets its size. The total leaves out
+the top-level wiring between the blocks. The two drawn blocks are shown
+below.
+
+.. figure:: nenlad_ladder.png
+
+   nenlad_ladder as drawn (``make layout-plots``, 2026-12-25).
+
+.. figure:: nenlad_sinks.png
+
+   nenlad_sinks as drawn (``make layout-plots``, 2026-12-25).
+
+7 Error and noise model
+=======================
+
+The model (``nenlad/model.py``) predicts each output from block runs alone.
+Its unit transistor is an EKV curve,
+
+.. math::
+
+   I_D = I_{spec} \ln^2\left(1 + e^{(V_{GS} - V_T)/(2 n U_T)}\right),
+
+and each peak current is that of its unit count at the gate voltage
+V(TOP) - Iin R_k, where R_k is the tap resistance and V(TOP) follows from
+Iin through M1. With square-law devices this is the Nagata curve
+K2 (sqrt(Iin/K1) - Iin R)^2. The table lists where each parameter comes
+from. Every block bench runs at the corner inside the command bench
+``model`` (``nenlad/model_bench.py``), and none of its parameters is taken
+from the macro.
+
+===================  ==========================================  ====================================
+Block                Parameters                                  Block run
+===================  ==========================================  ====================================
+nenlad_ladder        Ispec, n and M1's offset, fitted to the     DC sweep of VDD, peak drains held at
+                     four Nagata curves against Iin. Vt from     1.6 V, PDG at 0.9 V and at 0 V. DC
+                     V(TOP). Rin, tap resistance, MPD's          sweep of the peak drains at 2.8 V
+                     triode conductance, drain modulation
+nenlad_mirror        Ratio and output conductance as a surface   DC sweep of input current and
+                     over current and output voltage, input      output voltage
+                     drop
+nenlad_sinks         The same for each output, and the           DC sweep of reference current and
+                     reference drop                              output voltage
+nenlad_pd            PDG level against VDD                       Supply ramp of the macro run
+next-stage load      Output voltage against current              DC sweep of current
+===================  ==========================================  ====================================
+
+7.1 Agreement with the extracted core
+-------------------------------------
+
+The macro is ramped on the extracted core from 2.0 to 3.6 V in the same run
+as the block benches, and agree_pct is the largest difference of the model
+from it along the four output curves, in % of the transistor value. The
+table gives the figure at each corner.
+
+==========================================  =====  =====  ========  =======  =======  =======  ====
+Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
+==========================================  =====  =====  ========  =======  =======  =======  ====
+Model against extracted core (%)                   3      spec      0.46     0.60     0.32     A, H
+Supply of the worst point (V)                                       2.10     2.34     3.60     A, H
+Iin over 2.0 to 3.6 V (uA)                                          1.84 to  1.21 to  3.21 to  H
+                                                                    3.92     2.67     6.58
+==========================================  =====  =====  ========  =======  =======  =======  ====
+
+The planted fault ``peak1_on_iref`` wires the first peak drain to IREF in
+place of ISUM at the top level. Every block is unchanged, so the model keeps
+the intended curve, and the macro then differs from it by 119 to 738 %, so
+the row fails (``signoff run signoff/nenlad.toml --only faults``,
+2026-12-25).
+
+.. figure:: model_vs_supply.png
+
+   Outputs against supply at the three corners, extracted core and model,
+   with the model error below (run H).
+
+.. figure:: model_peaks.png
+
+   The four peak currents and their sum against Iin from the model, peak
+   drains at 1.6 V, with the span of Iin over 2.0 to 3.6 V shaded (run H).
+   Outside the shaded spans the curves extend the fit beyond the currents
+   of its block run.
+
+7.2 Mismatch, 1000 model samples
+--------------------------------
+
+Each model sample draws every transistor unit and rhigh segment from the
+kit's Pelgrom coefficients, read from its mismatch libraries, and the drawn
+unit areas. A Sooch stack shares each threshold shift between its bottom
+and cascode parts by their L/W (0.8 and 0.2). The kit draws rhigh about a
+mean of one sigma, and the model does the same. The table compares 1000
+model samples with the extracted core at typical and 3.3 V.
+
+===========================================  ===============  ===============  ===============  ====
+Figure                                       Model, 1000      Extracted, 40    Extracted, 200   Run
+===========================================  ===============  ===============  ===============  ====
+Sigma, IOUT1 to IOUT4 (%)                    0.568            0.478            0.54             I, E
+Sigma, IOUT2 to IOUT3 (%)                    0.579            0.492            0.55             I, E
+IOUT1 mean (uA)                              0.902            0.921            0.913            I, E
+IOUT1 sigma (%)                              2.91             3.34             3.1              I, E
+===========================================  ===============  ===============  ===============  ====
+
+The model reads the output-to-output sigma about 5 to 20 % high, which is
+on the safe side for the matching row. Without mismatch it gives 0.983 uA.
+
+.. figure:: mismatch_histogram.png
+
+   IOUT1 against IOUT4 in % of the mean of four, 1000 model samples and the
+   40 samples of the extracted core (run I).
+
+7.3 Outputs against temperature
+-------------------------------
+
+The table gives the mean of the four outputs at the typical process from the
+model, with the extracted core in parentheses, at three supplies. Each
+temperature has its own block runs.
+
+===========  ==================  ==================  ==================
+Temperature  2.0 V (uA)          3.3 V (uA)          3.6 V (uA)
+===========  ==================  ==================  ==================
+-40 C        0.658 (0.661)       0.674 (0.673)       0.690 (0.687)
+-15 C        0.771 (0.774)       0.772 (0.771)       0.789 (0.786)
+10 C         0.905 (0.908)       0.890 (0.889)       0.906 (0.904)
+27 C         1.009 (1.011)       0.983 (0.983)       0.999 (0.997)
+60 C         1.242 (1.245)       1.202 (1.202)       1.215 (1.212)
+90 C         1.495 (1.497)       1.453 (1.452)       1.461 (1.458)
+125 C        1.846 (1.847)       1.821 (1.820)       1.824 (1.820)
+===========  ==================  ==================  ==================
+
+The agreement figure lies between 0.24 and 0.68 % at every temperature
+(run J). The output rises 2.7 times from -40 to 125 C, as a constant-gm
+bias with rhigh's negative temperature coefficient does.
+
+.. figure:: output_vs_temperature.png
+
+   Mean output against temperature at 2.0, 3.3 and 3.6 V, typical process,
+   model and extracted core (run J).
+
+7.4 Process spread through the model
+------------------------------------
+
+The table gives the output at 3.3 V and 27 C at each process corner, the
+condition of the process spread row.
+
+=========  ==========  ==============  ==============  ==================  ====
+Corner     Model (uA)  Macro ramp      Function bench  Model against the   Run
+                       (uA)            (uA)            function bench
+=========  ==========  ==============  ==============  ==================  ====
+typical    0.983       0.983           0.982           +0.16 %             H
+slow       0.751       0.752           0.751           +0.02 %             H
+fast       1.396       1.392           1.391           +0.37 %             H
+=========  ==========  ==============  ==============  ==================  ====
+
+7.5 Output noise spectrum
+-------------------------
+
+The model's noise is the cascade of the blocks' ``.noise`` runs at its own
+operating point, S_out = G_s^2 (G_m^2 S_ladder + S_mirror) + S_sinks, with
+G_m and G_s the current gains of the mirror and of one sink. Like every
+noise figure here it is an estimate from ``.noise``, because ngspice devices
+are silent in a transient. The PD buffer's noise on PDG is left out. The
+table compares the rms noise of IOUT1 from 1 Hz to 100 kHz with the macro's
+own ``.noise``.
+
+=========  ==========  ==========  ==========
+Corner     Model (nA)  Macro (nA)  Difference
+=========  ==========  ==========  ==========
+typical    0.333       0.329       +1.2 %
+slow       0.255       0.250       +2.1 %
+fast       0.554       0.549       +0.9 %
+=========  ==========  ==========  ==========
+
+.. figure:: noise_spectrum.png
+
+   IOUT1 current noise density, macro ``.noise`` and model cascade, with
+   each block's share (run K).
+
+8 Open items
+============
+
+The items below are not built, not run or not explained.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - Mirror and PD buffer layout
+     - Not drawn. Their wire loads and area are estimates, and the
+       saturation margins are judged on the schematic.
+   * - Process corners sf and fs
+     - Not run. Only tt, ss and ff and the crossings of run G were
+       simulated.
+   * - Model of mismatch and noise
+     - The share of a threshold shift within a Sooch stack follows L/W,
+       a strong-inversion rule, and the output-to-output sigma reads 5 to
+       20 % above the extracted runs. The noise cascade leaves out the PD
+       buffer.
+   * - Gate stress during PD edges
+     - Not run. Stress is judged at the DC operating point of each PD
+       state, with no transient across the edges.
+   * - PD input stage above 3.3 V
+     - Up to 3.6 V from gate to source, beyond the kit's maximum (section
+       5). Lifetime not assessed.
+   * - Compliance at 3.3 and 3.6 V
+     - Up to 3.96 % at the corners and 4.25 % at the crossings. No row
+       binds it.
+   * - Supply current at the fast corner
+     - 22.1 uA at 3.6 V and 125 C. The specification sets its 20 uA limit
+       at typical only.
+   * - Output mean under mismatch
+     - 0.913 uA over 200 samples against 0.982 uA without mismatch, from
+       the kit's rhigh mismatch draw, whose mean is one sigma high. The
+       design is unchanged.
+   * - Wire resistance and layout checks
+     - Extraction holds capacitance only. Antenna rules are not run, and
+       density rules are not run on these cells.

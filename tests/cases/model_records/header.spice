@@ -1,0 +1,4 @@
+* typical
+.option seed=1 method=gear reltol=1e-4
+.temp -15
+.param vdd=2.0

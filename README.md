@@ -6,6 +6,8 @@ The reference is a four-peak Nagata current mirror. One input branch, an rhigh r
 
 The circuit has no amplifier and no loop, so there is no stability row and no start-up circuit. Rin pulls TOP up as VDD rises.
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It gives the electrical characteristics at the three corners, the error and noise model against the extracted core, the long model records and the areas.
+
 ## 1 Block diagram
 
 The signal path runs from the ladder through the two mirrors to the outputs.
@@ -71,7 +73,7 @@ The table gives the rows of the specification.
 | matching, 40 samples | sigma at most 1.5 % | 0.48 | | | extracted core | met |
 | startup | at most 2 % | 7e-5 | 2.1e-3 | 1e-5 | extracted core | met |
 | function_corners | 0.2 to 5.0 uA | 0.982 | 0.506 | 2.60 | extracted core | met |
-| model_agreement | at most 3 % | | | | | open, model not built |
+| model_agreement | at most 3 % | 0.46 | 0.60 | 0.32 | model against extracted core | met |
 | process_spread (stretch), 27 C, 3.3 V | 0.65 to 1.40 uA | 0.982 | 0.751 | 1.391 | extracted core | met |
 | output_noise (stretch), estimate from .noise | at most 1 nA rms | 0.33 | 0.25 | 0.55 | extracted core | met |
 | temperature_drift (stretch), 3.3 V | reported | +118 % | +118 % | +120 % | extracted core | reported |
@@ -115,7 +117,7 @@ The compliance row is set at 2.0 V only. The table below gives the outputs' shif
 | fast, 3.6 V | -40 C | 3.96 % | 3.96 % | 78 Mohm |
 | fast, 3.6 V | 125 C | 2.71 % | 2.71 % | 43 Mohm |
 
-`make mismatch` (`signoff sim signoff/nenlad.toml matching --corner typical --samples 200`, seeds 1 to 200) ran on 2026-12-25 on the extracted ladder and sinks in 19 minutes on 8 cores. The sigma of IOUT1 against IOUT4 is 0.54 % and that of IOUT2 against IOUT3 0.55 %, against 0.48 and 0.49 % from the 40 samples of `make test`. The worst samples lie at -1.26 to +1.95 % and -1.27 to +1.47 %. The outputs themselves move together. IOUT1 has a mean of 0.913 uA and a sigma of 28.6 nA (3.1 %) over the 200 samples, read from each sample's log, against 0.982 uA with no mismatch. No row binds either figure. The cause of the lower mean has not been traced. One possible cause, not checked, is that threshold mismatch between M1 and the peak devices moves every peak against the input current, and near the top of a peak any move lowers the sum.
+`make mismatch` (`signoff sim signoff/nenlad.toml matching --corner typical --samples 200`, seeds 1 to 200) ran on 2026-12-25 on the extracted ladder and sinks in 19 minutes on 8 cores. The sigma of IOUT1 against IOUT4 is 0.54 % and that of IOUT2 against IOUT3 0.55 %, against 0.48 and 0.49 % from the 40 samples of `make test`. The worst samples lie at -1.26 to +1.95 % and -1.27 to +1.47 %. The outputs themselves move together. IOUT1 has a mean of 0.913 uA and a sigma of 28.6 nA (3.1 %) over the 200 samples, read from each sample's log, against 0.982 uA with no mismatch. No row binds either figure. The lower mean comes from the kit's mismatch library, which draws every rhigh segment about one sigma (6.2 %) high on average (doc/failures.rst, entry 18).
 
 The block benches ran at five crossings of process, passives, supply and temperature with `make crossings` on 2026-12-25, on the schematic netlists. Every figure is in [doc/crossings.rst](doc/crossings.rst). No block stopped working there. The worst line regulation at a crossing is 4.92 % (ff MOS with rhigh wcs), the worst M1 margin 75 mV, and compliance at 3.6 V reads up to 4.25 %, which no row binds.
 
@@ -127,7 +129,17 @@ The curves below were made by `make plots` (`tools/plots.py`) on the schematic n
 
 In the second plot the ladder is driven by an ideal current into TOP. Above about 8 uA M1 leaves saturation, so ISUM turns up. Over the corners and the refinement's crossings the input stays between 1.2 and 6.6 uA (ladder sweeps of `tools/refine_ladder.py` on the unit design, 2026-12-25).
 
-## 4 Use
+## 4 Error and noise model
+
+`nenlad/model.py` predicts each output over supply, temperature and a mismatch sample from block runs alone. Its unit transistor is an EKV curve (Ispec, n and Vt), fitted to the four Nagata curves of the extracted ladder against Iin, in which the unit's threshold cancels and M1's own offset does not. Rin, the on-resistance of MPD, the tap resistances and the drain modulation of the peak devices come from the same ladder runs. The mirror and each sink are a current ratio with an output-conductance surface, fitted to their DC sweeps over current and output voltage. The PD buffer gives the PDG level over the supply ramp, and the next-stage load gives each output's voltage.
+
+The command bench `model` (`nenlad/model_bench.py`) runs the block benches of `bench/model/` at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, fits the model, and in the same run ramps the whole macro on the extracted core from 2.0 to 3.6 V. Its figure agree_pct, the largest difference along the four output curves in % of the transistor value, therefore always comes from a simulation made in that run. No parameter is taken from the macro run. A corner takes about 25 s.
+
+Mismatch draws every unit from the kit's Pelgrom coefficients, read from its mismatch libraries, and the drawn unit areas. The kit draws rhigh about a mean of one sigma rather than zero, and the model follows it (doc/failures.rst, entry 18). Noise is the cascade of the blocks' `.noise` runs at the model's operating point (`nenlad/noise.py`), an estimate as every noise figure here is.
+
+The planted fault `peak1_on_iref` wires the first peak drain to IREF instead of ISUM at the top level. Each block alone is unchanged, so the model keeps the intended curve while the macro loses most of its output at low supply, and model_agreement fails.
+
+## 5 Use
 
 The two commands below set up and run the main job, the function bench at the typical corner, and then pass the tests.
 
@@ -142,7 +154,7 @@ The configurations are listed below.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| `signoff/nenlad.toml` | models | every row of the specification and the project's rows on the extracted ladder and sinks, and the circuit faults |
+| `signoff/nenlad.toml` | models | every row of the specification and the project's rows on the extracted ladder and sinks, the error model against the macro, and the circuit faults |
 | `signoff/nenlad_ladder.toml` | analog | DRC, LVS and extraction of the drawn ladder, its block bench and the own rule script |
 | `signoff/nenlad_sinks.toml` | analog | DRC, LVS and extraction of the drawn sinks, their block bench, the own rule script and the layout fault |
 | `signoff/nenlad_schematic.toml` | models | saturation margins on the schematic, with two crossed corners |
@@ -157,9 +169,9 @@ The project needs these tools, all present on this machine.
 | Magic 8.3 | drawing the ladder and sinks from the kit's generators |
 | Python 3.11 with numpy, scipy, matplotlib, pytest, klayout | sizing, measurement, refinement, plots, layout rules, tests |
 
-`signoff` is the sign-off. Its last line decides, and only SIGNOFF PASS is signed off. `signoff/nenlad.toml` reads SIGNOFF OPEN, because the one item that fails, model_agreement, is on the pending list. The other three configurations read SIGNOFF PASS.
+`signoff` is the sign-off. Its last line decides, and only SIGNOFF PASS is signed off. All four configurations read SIGNOFF PASS.
 
-## 5 Design steps
+## 6 Design steps
 
 These targets run outside CI.
 
@@ -173,31 +185,33 @@ These targets run outside CI.
 | `make crossings` | every block bench and the function, linereg, compliance, pd_sweep and headroom benches at five crossings, into `doc/crossings.rst` (about 3 minutes) |
 | `make mismatch` | 200 mismatch samples of the matching bench on the extracted core, seeds 1 to 200 (about 20 minutes) |
 | `make plots` | the two curves above |
+| `make noise-record` | the model's noise cascade against the macro's `.noise` at the three corners, into `doc/noise_spectrum.png` (`tools/noise_record.py`, about 3 minutes) |
+| `make model-mismatch`, `model-temperature`, `model-process`, `model-plots` | the long model records and curves of the datasheet, section 7 (`tools/model_records.py`) |
 | `make function CORNER=slow` | the main job at another corner |
 
 The unit fit holds the typical peak sum at 1.013 uA with the peak drains 1 V below VDD, against 0.982 uA at the real mirror input in the function bench.
 
-## 6 Open items
+## 7 Open items
 
-`signoff/pending` lists every row not met and every part of the specification not built yet. It holds the model_agreement row and three parts: the Python error and noise model, the circuit fault that the model must catch, and the datasheet.
+`signoff/pending` lists every row not met and every part of the specification not built yet. It is empty. Items that no row binds, and the checks that were not run, are listed in the datasheet, section 8.
 
-The planted faults are patches in `tests/cases/faults/`, each applied by signoff to a copy of the project. One feeds the pull-downs from the raw PD pin (caught by the stress row), one puts 50 pF on the sink gate line (caught by the startup row), and one leaves out the diode strap of a reference cascode unit in the sink layout (caught by LVS).
+The planted faults are patches in `tests/cases/faults/`, each applied by signoff to a copy of the project. One feeds the pull-downs from the raw PD pin (caught by the stress row), one puts 50 pF on the sink gate line (caught by the startup row), one wires the first peak drain to IREF at the top level (caught by the model_agreement row), and one leaves out the diode strap of a reference cascode unit in the sink layout (caught by LVS).
 
 The mirror and the PD buffer are not drawn. Their wire loads are estimates, and the saturation margins are judged on the schematic as stated above.
 
-## 7 Files
+## 8 Files
 
 The files are laid out as follows.
 
 | Path | Contents |
 |---|---|
 | `circuit/` | the five subcircuits |
-| `bench/` | one ngspice deck per row, a block bench per block (`block_*.spice`), and `load.spice`, the next-stage load of each output |
+| `bench/` | one ngspice deck per row, a block bench per block (`block_*.spice`), `load.spice`, the next-stage load of each output, and in `bench/model/` the block, macro and noise runs of the model |
 | `layout/` | Magic Tcl scripts of the drawn blocks, the rhigh layer fix and the layout plots |
-| `nenlad/` | sizing script, unit counts of the ladder, stress, PD edge and layout rule measures, device-line helpers |
-| `tools/` | ladder refinement and netlist, crossings, plots |
+| `nenlad/` | error and noise model and its bench, sizing script, unit counts of the ladder, stress, PD edge and layout rule measures, device-line helpers |
+| `tools/` | ladder refinement and netlist, crossings, plots, model records |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest cases, inputs in `tests/cases/` |
-| `doc/` | design review table, design failures, crossings, plots and layout pictures |
+| `doc/` | datasheet, design review table, design failures, crossings, plots and layout pictures |
 
 The reference for the technique is *Design Guidelines for an Improved Nagata Current Mirror Circuit* (conference slides, Gunma University, Kobayashi Laboratory, in Japanese), sections on the proposed circuit and the design guideline.
