@@ -133,7 +133,7 @@ In the second plot the ladder is driven by an ideal current into TOP. Above abou
 
 `nenlad/model.py` predicts each output over supply, temperature and a mismatch sample from block runs alone. Its unit transistor is an EKV curve (Ispec, n and Vt), fitted to the four Nagata curves of the extracted ladder against Iin, in which the unit's threshold cancels and M1's own offset does not. Rin, the on-resistance of MPD, the tap resistances and the drain modulation of the peak devices come from the same ladder runs. The mirror and each sink are a current ratio with an output-conductance surface, fitted to their DC sweeps over current and output voltage. The PD buffer gives the PDG level over the supply ramp, and the next-stage load gives each output's voltage.
 
-The command bench `model` (`nenlad/model_bench.py`) runs the block benches of `bench/model/` at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, fits the model, and in the same run ramps the whole macro on the extracted core from 2.0 to 3.6 V. Its figure agree_pct, the largest difference along the four output curves in % of the transistor value, therefore always comes from a simulation made in that run. No parameter is taken from the macro run. A corner takes about 25 s.
+The command bench `model` (`nenlad/model_bench.py`) runs the block benches of `bench/model/` at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, fits the model, and in the same run ramps the whole macro on the extracted core from 2.0 to 3.6 V. Its figure agree_pct, the largest difference along the four output curves in % of the transistor value, therefore always comes from a simulation made in that run. No parameter is taken from the macro run. A corner took 17 to 23 s in that CI run.
 
 Mismatch draws every unit from the kit's Pelgrom coefficients, read from its mismatch libraries, and the drawn unit areas. The kit draws rhigh about a mean of one sigma rather than zero, and the model follows it (doc/failures.rst, entry 18). Noise is the cascade of the blocks' `.noise` runs at the model's operating point (`nenlad/noise.py`), an estimate as every noise figure here is.
 
@@ -148,7 +148,7 @@ python3 -m pip install -r requirements.txt && make function
 make test
 ```
 
-`make test` runs pytest, draws the ladder and sinks into `build/layout/` (`make layout`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian and Python packages that these use and calls `make test`. On 8 cores `make test` takes about 12 minutes, most of it the extracted core in `signoff/nenlad.toml`.
+`make test` runs pytest, draws the ladder and sinks into `build/layout/` (`make layout`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian and Python packages that these use and calls `make test`. On 8 cores `.ci/run` took 13 minutes 24 seconds on a clean clone on 2026-12-25, most of it the extracted core in `signoff/nenlad.toml`.
 
 The configurations are listed below.
 
