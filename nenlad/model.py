@@ -287,8 +287,8 @@ class Nenlad:
         return self.ladder.peaks(np.asarray(iin), v_drain)
 
 
-def agreement_pct(model, simulated):
-    """Largest model error along the curves, in % of the transistor value."""
+def worst_error_pct(model, simulated):
+    """Signed model error of largest size, in % of the transistor value."""
     model, simulated = np.asarray(model, dtype=float), np.asarray(simulated, dtype=float)
     if model.shape != simulated.shape or model.size == 0:
         raise ValueError(f"curves differ in shape: {model.shape} and {simulated.shape}")
@@ -296,7 +296,13 @@ def agreement_pct(model, simulated):
         raise ValueError("a curve holds a value that is not a number")
     if np.any(simulated <= 0):
         raise ValueError("a transistor output is not a positive current")
-    return float(np.max(np.abs(model - simulated) / simulated) * 100)
+    errors = (model - simulated) / simulated * 100
+    return float(errors.ravel()[np.argmax(np.abs(errors))])
+
+
+def agreement_pct(model, simulated):
+    """Largest model error along the curves, in % of the transistor value."""
+    return abs(worst_error_pct(model, simulated))
 
 
 # ----------------------------------------------------------------------------

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import model_records as records  # noqa: E402
+from nenlad import model as nm  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "model_records"
 
@@ -73,12 +74,12 @@ def test_spread_refuses_bad_input(values):
     ([1.03, 0.98], 3.0), ([0.98, 1.03], 3.0),
 ])
 def test_worst_error_in_both_orders(model, expected):
-    assert records.worst_error_pct(model, [1.0, 1.0]) == pytest.approx(expected)
+    assert nm.worst_error_pct(model, [1.0, 1.0]) == pytest.approx(expected)
 
 
 def test_worst_error_against_the_extracted_value():
     # 1.5 against 1.0 is +50 %, 1.0 against 1.5 would be -33 %
-    assert records.worst_error_pct([1.5], [1.0]) == pytest.approx(50.0)
+    assert nm.worst_error_pct([1.5], [1.0]) == pytest.approx(50.0)
 
 
 @pytest.mark.parametrize("model, extracted", [
@@ -86,7 +87,7 @@ def test_worst_error_against_the_extracted_value():
 ])
 def test_worst_error_refuses_bad_input(model, extracted):
     with pytest.raises(ValueError):
-        records.worst_error_pct(model, extracted)
+        nm.worst_error_pct(model, extracted)
 
 
 # ----------------------------------------------------------------------------
@@ -104,7 +105,7 @@ def test_curves_in_amperes():
 def test_value_at_a_grid_point():
     supply, extracted, model = records.read_curves(CASES / "curves.csv")
     assert records.at_supply(supply, extracted, 3.3) == pytest.approx([2.0e-6, 2.1e-6, 2.2e-6, 2.3e-6])
-    assert records.worst_error_pct(records.at_supply(supply, model, 3.3),
+    assert nm.worst_error_pct(records.at_supply(supply, model, 3.3),
                                    records.at_supply(supply, extracted, 3.3)) == pytest.approx(-5.0)
     with pytest.raises(RuntimeError):
         records.at_supply(supply, extracted, 3.31)

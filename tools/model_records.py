@@ -71,19 +71,6 @@ def spread(values):
     return float(values.mean()), float(values.std(ddof=1))
 
 
-def worst_error_pct(model, extracted):
-    """Signed model error of largest size, in % of the extracted value."""
-    model, extracted = np.asarray(model, dtype=float), np.asarray(extracted, dtype=float)
-    if model.shape != extracted.shape or model.size == 0:
-        raise ValueError(f"model and extracted values differ in shape: {model.shape} and {extracted.shape}")
-    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(extracted))):
-        raise ValueError("a value is not a number")
-    if np.any(extracted <= 0):
-        raise ValueError("an extracted output is not a positive current")
-    errors = (model - extracted) / extracted * 100
-    return float(errors.ravel()[np.argmax(np.abs(errors))])
-
-
 # ----------------------------------------------------------------------------
 # Run folders
 # ----------------------------------------------------------------------------
@@ -306,7 +293,7 @@ def temperature(arguments):
             simulated = at_supply(supply, extracted, vdd)
             table.append((temp, vdd, predicted, simulated))
             rows.append([f"{temp:g}", f"{vdd:.1f}", f"{predicted.mean() * 1e6:.4f}",
-                         f"{simulated.mean() * 1e6:.4f}", f"{worst_error_pct(predicted, simulated):+.2f}"])
+                         f"{simulated.mean() * 1e6:.4f}", f"{nm.worst_error_pct(predicted, simulated):+.2f}"])
     print("\nOutputs at typical process, mean of four, error the worst of the four outputs")
     print_table(["Temp C", "VDD V", "Model uA", "Extracted uA", "Error %"], rows)
 
@@ -356,8 +343,8 @@ def process(arguments):
         run = condition_folder(spec / "function", corner, **keys)
         settled = output_currents(read_measures(run / "run.log", ["iout1", "iout2", "iout3", "iout4"]), run)
         rows.append([corner, f"{predicted.mean() * 1e6:.4f}", f"{ramp.mean() * 1e6:.4f}",
-                     f"{settled.mean() * 1e6:.4f}", f"{worst_error_pct(predicted, settled):+.2f}",
-                     f"{worst_error_pct(predicted, ramp):+.2f}"])
+                     f"{settled.mean() * 1e6:.4f}", f"{nm.worst_error_pct(predicted, settled):+.2f}",
+                     f"{nm.worst_error_pct(predicted, ramp):+.2f}"])
     print(f"\nOutputs at {PROCESS_SUPPLY} V and {PROCESS_TEMP} C, mean of four, "
           "error the worst of the four outputs")
     print_table(["Corner", "Model uA", "Macro ramp uA", "Function uA", "Error to function %",
@@ -388,7 +375,7 @@ def plots(arguments):
             bottom.plot(supply, (predicted[:, k] - extracted[:, k]) / extracted[:, k] * 100, color=colour,
                         linewidth=1.0, label=corner if k == 0 else None)
         rows.append([corner, f"{temp:g}", f"{extracted.mean() * 1e6:.4f}",
-                     f"{worst_error_pct(predicted, extracted):+.2f}"])
+                     f"{nm.worst_error_pct(predicted, extracted):+.2f}"])
     # Supply plot
     top.set_ylabel("IOUT1 to IOUT4 (uA)")
     top.set_title("Output against supply, extracted (lines) and model (dashed)")
