@@ -351,9 +351,8 @@ def stack_draw(rng, matching_vt, matching_beta, bottom, cascode, units, stacks):
     weights = stack_weights(bottom, cascode, units)
     vt, beta = 0.0, 0.0
     for weight, (width, length) in zip(weights, (bottom, cascode)):
-        area = width * length
-        vt = vt + weight * rng.normal(0, matching_vt / math.sqrt(area), (stacks, units)).mean(axis=1)
-        beta = beta + weight * rng.normal(0, matching_beta / math.sqrt(area), (stacks, units)).mean(axis=1)
+        vt = vt + weight * rng.normal(0, pelgrom_sigma(matching_vt, width, length), (stacks, units)).mean(axis=1)
+        beta = beta + weight * rng.normal(0, pelgrom_sigma(matching_beta, width, length), (stacks, units)).mean(axis=1)
     return vt, beta
 
 
@@ -386,13 +385,14 @@ def _parameters(path, separator):
 def mismatch_sample(model, rng, matching, geometry=Geometry()):
     """One mismatch draw of every unit, applied to the model's blocks."""
     ladder = model.ladder
-    unit_area = geometry.ladder_unit[0] * geometry.ladder_unit[1]
+    unit_vt = pelgrom_sigma(matching.nmos_vt, *geometry.ladder_unit)
+    unit_beta = pelgrom_sigma(matching.nmos_beta, *geometry.ladder_unit)
     counts = (ladder.input_units,) + tuple(ladder.peak_units)
-    vt_shift = tuple(float(rng.normal(0, matching.nmos_vt / math.sqrt(unit_area), n).mean()) for n in counts)
-    beta_error = tuple(float(rng.normal(0, matching.nmos_beta / math.sqrt(unit_area), n).mean()) for n in counts)
+    vt_shift = tuple(float(rng.normal(0, unit_vt, n).mean()) for n in counts)
+    beta_error = tuple(float(rng.normal(0, unit_beta, n).mean()) for n in counts)
 
     weff = geometry.segment[0] - matching.rhigh_width_loss_um
-    sigma_segment = matching.rhigh / math.sqrt(weff * geometry.segment[1])
+    sigma_segment = pelgrom_sigma(matching.rhigh, weff, geometry.segment[1])
     offset = matching.rhigh_mean_sigmas * sigma_segment
     segments = ladder.segment_ohm * (1 + offset + rng.normal(0, sigma_segment, ladder.tap_segments[-1]))
     tap_ohm = tuple(float(segments[:n].sum()) for n in ladder.tap_segments)
