@@ -5,9 +5,8 @@
 import argparse
 import csv
 import sys
-from pathlib import Path
-
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -185,11 +184,11 @@ def main(argv=None):
     simulated = macro_curves(table)
     predicted = model.outputs(SUPPLY_GRID)
     write_curves(corner.folder / "curves.csv", SUPPLY_GRID, simulated, predicted)
-    errors = np.abs(predicted - simulated) / simulated * 100
-    worst = np.unravel_index(np.argmax(errors), errors.shape)
+    agreement = nm.agreement_pct(predicted, simulated)
+    worst = np.unravel_index(np.argmax(np.abs(predicted - simulated) / simulated), simulated.shape)
     print(f"agree_vdd_v = {SUPPLY_GRID[worst[0]]:.3f}")
     print(f"agree_output = {worst[1] + 1}")
-    print(f"agree_pct = {nm.agreement_pct(predicted, simulated):.4f}")
+    print(f"agree_pct = {agreement:.4f}")
     return 0
 
 
