@@ -353,62 +353,104 @@ def sample(time, trace, at):
 # Stress
 # ----------------------------------------------------------------------------
 
-def states(raws, times):
-    """(label, voltage lookup) for every --at time of each transient and for
-    each operating point."""
+def states(raws, times, windows=()):
+    """(label, vectors, time, span) for every --at time and --during window of
+    each transient and for each operating point. span is None for an operating
+    point, (at, at) for a time and (start, stop) for a window."""
     found = []
     for path, (time, vectors) in raws:
+        name = os.path.basename(path)
         if time is None:
-            found.append((f"the operating point of {os.path.basename(path)}", vectors, None, None))
+            found.append((f"the operating point of {name}", vectors, None, None))
             continue
-        if not times:
-            raise StressError(f"{path}: a transient needs at least one --at time")
+        if not times and not windows:
+            raise StressError(f"{path}: a transient needs at least one --at time or --during window")
         for at in times:
-            found.append((f"{at:g} s of {os.path.basename(path)}", vectors, time, at))
+            found.append((f"{at:g} s of {name}", vectors, time, (at, at)))
+        for start, stop in windows:
+            found.append((f"{start:g} to {stop:g} s of {name}", vectors, time, (start, stop)))
     return found
 
 
-def worst_stress(devices, raws, times, excludes):
+def instants(time, span):
+    """Sample times of a span: its ends and every point of the run between them."""
+    start, stop = span
+    if not (math.isfinite(start) and math.isfinite(stop)) or start < time[0] or stop > time[-1]:
+        raise StressError(f"{start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inner = time[bisect.bisect_right(time, start):bisect.bisect_left(time, stop)]
+    return [start, *inner, stop] if stop > start else [start]
+
+
+def device_stress(kind, gate, source_side, drain_side, all_pairs):
+    """Candidates (|v|, pair, signed v) of one device at one instant."""
+    ends = sorted((source_side, drain_side))
+    if kind == "p":
+        ends.reverse()
+    vgs, vgd = gate - ends[0], gate - ends[1]
+    if kind == "n":
+        conducts = max(vgs, vgd) >= CONDUCT_V
+    else:
+        conducts = min(vgs, vgd) <= -CONDUCT_V
+    candidates = [(abs(vgs), "gate-source", vgs)]
+    if conducts or all_pairs:
+        candidates.append((abs(vgd), "gate-drain", vgd))
+    return candidates
+
+
+def worst_stress(devices, raws, times, excludes, windows=(), all_pairs=False):
+    """Worst (stress, device, pair, signed, label) of every state, in the order
+    of states(), with the number of devices kept and excluded."""
     kept = [device for device in devices
             if not any(fnmatch.fnmatchcase(device["path"], pattern.lower()) for pattern in excludes)]
     if not kept:
         raise StressError("no MOS is left after exclusion")
 
-    best = None
-    for label, vectors, time, at in states(raws, times):
-        cache = {}
+    results = []
+    for label, vectors, time, span in states(raws, times, windows):
+        traces = {}
 
-        def voltage(node):
+        def trace(node):
+            if node not in traces:
+                found = vectors.get(f"v({node})", vectors.get(node))
+                if found is None:
+                    raise StressError(f"node {node} is missing from the raw file ({label})")
+                traces[node] = found
+            return traces[node]
+
+        def voltage(node, at):
             if node == "0":
                 return 0.0
-            if node not in cache:
-                trace = vectors.get(f"v({node})", vectors.get(node))
-                if trace is None:
-                    raise StressError(f"node {node} is missing from the raw file ({label})")
-                cache[node] = trace[0] if time is None else sample(time, trace, at)
-            return cache[node]
+            if time is None:
+                return trace(node)[0]
+            return sample(time, trace(node), at)
 
+        moments = [None] if time is None else instants(time, span)
+        best = None
         for device in kept:
-            # Source is the lower channel terminal of an NMOS and the higher of
-            # a PMOS, because an extracted netlist names them by geometry.
-            gate = voltage(device["g"])
-            ends = sorted((voltage(device["s"]), voltage(device["d"])))
-            if device["kind"] == "p":
-                ends.reverse()
-            vgs, vgd = gate - ends[0], gate - ends[1]
-            if device["kind"] == "n":
-                conducts = max(vgs, vgd) >= CONDUCT_V
-            else:
-                conducts = min(vgs, vgd) <= -CONDUCT_V
-            candidates = [(abs(vgs), "gate-source", vgs)]
-            if conducts:
-                candidates.append((abs(vgd), "gate-drain", vgd))
-            for stress, pair, signed in candidates:
-                if not math.isfinite(stress):
-                    raise StressError(f"{device['path']}: {pair} voltage is not a finite number")
-                if best is None or stress > best[0]:
-                    best = (stress, device, pair, signed, label)
-    return best, len(kept), len(devices) - len(kept)
+            for at in moments:
+                # Source is the lower channel terminal of an NMOS and the higher
+                # of a PMOS, because an extracted netlist names them by geometry.
+                candidates = device_stress(device["kind"], voltage(device["g"], at),
+                                           voltage(device["s"], at), voltage(device["d"], at), all_pairs)
+                for stress, pair, signed in candidates:
+                    if not math.isfinite(stress):
+                        raise StressError(f"{device['path']}: {pair} voltage is not a finite number")
+                    if best is None or stress > best[0]:
+                        when = label if at is None or span[0] == span[1] else f"{at:g} s, within {label}"
+                        best = (stress, device, pair, signed, when)
+        results.append((label, span, best))
+    return results, len(kept), len(devices) - len(kept)
+
+
+def window(text):
+    start, colon, stop = text.partition(":")
+    try:
+        span = (float(start), float(stop))
+    except ValueError:
+        span = None
+    if not colon or span is None or not all(math.isfinite(value) for value in span) or span[1] <= span[0]:
+        raise argparse.ArgumentTypeError(f"{text!r} is not START:STOP in seconds with START before STOP")
+    return span
 
 
 def main(argv=None):
@@ -416,9 +458,11 @@ def main(argv=None):
         prog="python3 -m nenlad.stress",
         formatter_class=argparse.RawDescriptionHelpFormatter,
         description="Print max_gate_v, the largest |Vgs| of any MOS in the deck, or |Vgd| while it\n"
-                    "conducts (NMOS max(Vgs, Vgd) >= 0.4 V, PMOS min(Vgs, Vgd) <= -0.4 V), over the\n"
-                    "sampled states: each --at time of a transient and each operating point. The worst\n"
-               "device, terminal pair and state follow on their own lines.",
+                    "conducts (NMOS max(Vgs, Vgd) >= 0.4 V, PMOS min(Vgs, Vgd) <= -0.4 V, or always\n"
+                    "with --all-pairs), over the sampled states: each --at time of a transient and each\n"
+                    "operating point. Each --during window of a transient prints a figure of its own,\n"
+                    "the worst over every point inside it. The worst device, terminal pair and state\n"
+                    "follow on their own lines.",
         epilog="The deck writes each transient or operating point as an ASCII raw file in its\n"
                ".control block, after tran or op:\n"
                "\n"
@@ -444,6 +488,13 @@ def main(argv=None):
     parser.add_argument("--exclude", action="append", default=[], metavar="GLOB",
                         help="leave out devices whose flattened lower-case path matches, "
                              "such as '*.xmin*'; repeatable")
+    parser.add_argument("--during", type=window, action="append", default=[], metavar="START:STOP",
+                        help="a window of each transient, judged at every point in it and at its ends; "
+                             "each window prints its own figure; repeatable")
+    parser.add_argument("--all-pairs", action="store_true",
+                        help="count |Vgd| whether or not the device conducts")
+    parser.add_argument("--figure", default="max_gate_v", metavar="NAME",
+                        help="name of the printed figure (default max_gate_v)")
     args = parser.parse_args(argv)
 
     try:
@@ -453,14 +504,24 @@ def main(argv=None):
         if not devices:
             raise StressError(f"{args.deck}: the deck holds no MOS")
         raws = [(path, read_raw(path)) for path in args.raw]
-        best, kept, excluded = worst_stress(devices, raws, args.at, args.exclude)
+        results, kept, excluded = worst_stress(devices, raws, args.at, args.exclude,
+                                               args.during, args.all_pairs)
     except StressError as error:
         print(f"stress: error: {error}", file=sys.stderr)
         return 1
 
-    stress, device, pair, signed, label = best
-    print(f"max_gate_v = {stress:.4f}")
-    print(f"worst: {device['path']} {pair} {signed:+.4f} V at {label}")
+    # Windows print one figure each; times and operating points share one
+    windowed = [result for result in results if result[1] and result[1][0] != result[1][1]]
+    sampled = [result for result in results if result not in windowed]
+    groups = [[result] for result in windowed]
+    if sampled:
+        groups.insert(0, sampled)
+    for group in groups:
+        stress, device, pair, signed, label = max((result[2] for result in group), key=lambda best: best[0])
+        if len(group) == 1 and group[0] in windowed:
+            print(f"window: {group[0][0]}")
+        print(f"{args.figure} = {stress:.4f}")
+        print(f"worst: {device['path']} {pair} {signed:+.4f} V at {label}")
     print(f"checked {kept} MOS, excluded {excluded}")
     return 0
 

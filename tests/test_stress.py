@@ -167,3 +167,69 @@ def test_source_taken_from_voltages_not_names(capsys, deck):
     assert code == 0
     assert figure(out) == pytest.approx(2.8)
     assert "xdut.xmp1 gate-source -2.8000 V" in out
+
+
+# ----------------------------------------------------------------------------
+# Windows and all pairs
+# ----------------------------------------------------------------------------
+
+def window_figures(output):
+    return [float(line.split(" = ")[1]) for line in output.splitlines() if line.startswith("max_gate_v = ")]
+
+
+def test_window_known_answer(capsys):
+    # XMN1 conducts at 1 us with Vgd -2.0 V, the worst point of the window
+    code, out, _ = measure(capsys, "--during 1e-6:2e-6", "--exclude *.xmin*")
+    assert code == 0
+    assert window_figures(out) == [pytest.approx(2.0)]
+    assert "xdut.xmn1 gate-drain -2.0000 V at 1e-06 s, within 1e-06 to 2e-06 s" in out
+
+
+@pytest.mark.parametrize("span, value", [
+    ("1.5e-6:2.5e-6", 3.1),   # XMN1's gate spikes to 3.1 V at 2 us, the ends read 2.05 V
+    ("0:1e-6", 1.0),          # before the spike
+    ("3e-6:4e-6", 1.0),       # after it
+])
+def test_window_takes_every_point_inside(capsys, span, value):
+    code, out, _ = measure(capsys, f"--during {span}", "--exclude *.xmin*", raws=(CASES / "trio_spike.raw",))
+    assert code == 0
+    assert window_figures(out) == [pytest.approx(value)]
+
+
+@pytest.mark.parametrize("first, second, values", [
+    ("2e-6:3e-6", "1e-6:2e-6", [1.8, 2.0]),
+    ("1e-6:2e-6", "2e-6:3e-6", [2.0, 1.8]),
+])
+def test_each_window_prints_its_own_figure(capsys, first, second, values):
+    code, out, _ = measure(capsys, f"--during {first}", f"--during {second}", "--exclude *.xmin*")
+    assert code == 0
+    assert window_figures(out) == [pytest.approx(value) for value in values]
+
+
+@pytest.mark.parametrize("options, value", [
+    (["--exclude *.xmp1"], 0.3),                   # XMN1 off, its Vgd of -2.8 V left out
+    (["--exclude *.xmp1", "--all-pairs"], 2.8),    # counted whether or not it conducts
+])
+def test_all_pairs_counts_gate_drain_of_an_off_device(capsys, options, value):
+    code, out, _ = measure(capsys, "--at 2e-6", "--exclude *.xmin*", *options)
+    assert code == 0
+    assert figure(out) == pytest.approx(value)
+
+
+def test_figure_name_option(capsys):
+    code, out, _ = measure(capsys, "--at 1e-6", "--figure edge_gate_v")
+    assert code == 0
+    assert "edge_gate_v = 3.0000" in out and "max_gate_v" not in out
+
+
+@pytest.mark.parametrize("text", ["2e-6:1e-6", "1e-6", "a:b", "1e-6:nan"])
+def test_garbled_window_fails(capsys, text):
+    with pytest.raises(SystemExit) as stop:
+        measure(capsys, f"--during {text}")
+    assert stop.value.code != 0
+
+
+def test_window_outside_run_fails(capsys):
+    code, out, err = measure(capsys, "--during 1e-6:4e-6")
+    assert code == 1 and "max_gate_v" not in out
+    assert "outside the run" in err
