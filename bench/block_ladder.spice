@@ -26,7 +26,7 @@ XMIRROR VDD PDB ISUM IREF nenlad_mirror
 VREF IREF 0 DC 1.0
 
 .save i(VP1) i(VP2) i(VP3) i(VP4) v(XLADDER.FOOT) v(XLADDER.TOP) v(VDD)
-.tran 1u 2.2m
+.tran 5u 2.2m
 
 .control
 run

@@ -25,7 +25,7 @@ XL3 VDD 0 LD3 nenlad_load
 XL4 VDD 0 LD4 nenlad_load
 
 .save i(VSUP) i(VS1) i(VS2) i(VS3) i(VS4)
-.tran 100n 500u
+.tran 1u 500u
 
 .control
 run

@@ -34,7 +34,7 @@ XL4 VDD 0 IOUT4 nenlad_load
 + @n.xdut.xsinks.xmnc4a.nsg13_hv_nmos[vds] @n.xdut.xsinks.xmnc4a.nsg13_hv_nmos[vdss]
 + @n.xdut.xsinks.xmnb1a.nsg13_hv_nmos[gm] @n.xdut.xsinks.xmnb1a.nsg13_hv_nmos[ids]
 + @n.xdut.xsinks.xmnb4a.nsg13_hv_nmos[gm] @n.xdut.xsinks.xmnb4a.nsg13_hv_nmos[ids]
-.tran 100n 150u
+.tran 1u 150u
 
 .control
 run

@@ -23,7 +23,7 @@ VP4 S P4 0
 XCP PDB 0 cparasitic c=10f
 
 .save i(VP1) i(VP2) i(VP3) i(VP4)
-.tran 1u 2.2m
+.tran 5u 2.2m
 
 .control
 run

@@ -26,7 +26,7 @@ XL3 VDD 0 LD3 nenlad_load
 XL4 VDD 0 LD4 nenlad_load
 
 .save i(VS1) i(VS2) i(VS3) i(VS4) v(XDUT.XLADDER.FOOT) v(XDUT.ISUM) v(XDUT.IREF) v(VDD)
-.tran 1u 4.2m
+.tran 5u 4.2m
 
 .control
 run

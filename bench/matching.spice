@@ -23,7 +23,7 @@ XL3 VDD 0 LD3 nenlad_load
 XL4 VDD 0 LD4 nenlad_load
 
 .save i(VS1) i(VS2) i(VS3) i(VS4)
-.tran 100n 250u
+.tran 1u 250u
 
 .control
 run

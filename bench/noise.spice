@@ -32,7 +32,7 @@ H4 N4 0 VS4 1e6
 * .noise linearises about the operating point, which is compared with the
 * end of a transient started from zero (uic) so that a wrong operating
 * point fails the run.
-tran 100n 250u uic
+tran 1u 250u uic
 meas tran tran1 avg i(VS1) from=230u to=250u
 set settled = "$&tran1"
 op

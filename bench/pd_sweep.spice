@@ -27,7 +27,7 @@ XL3 VDD 0 LD3 nenlad_load
 XL4 VDD 0 LD4 nenlad_load
 
 .save i(VSUP)
-.tran 1u 2.6m
+.tran 5u 2.6m
 
 .control
 run

@@ -32,7 +32,7 @@ set filetype=ascii
 
 * Enabled state
 * The operating point is held against a transient settled from zero.
-tran 100n 200u uic
+tran 1u 200u uic
 meas tran settled avg i(VS1) from=180u to=200u
 set settled_value = "$&settled"
 op

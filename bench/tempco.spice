@@ -30,19 +30,19 @@ XL4 VDD 0 LD4 nenlad_load
 
 * Settled outputs at each temperature
 option temp=-40
-tran 100n 200u
+tran 1u 200u
 meas tran cold1 avg i(VS1) from=180u to=200u
 meas tran cold4 avg i(VS4) from=180u to=200u
 set cold1_value = "$&cold1"
 set cold4_value = "$&cold4"
 option temp=25
-tran 100n 200u
+tran 1u 200u
 meas tran room1 avg i(VS1) from=180u to=200u
 meas tran room4 avg i(VS4) from=180u to=200u
 set room1_value = "$&room1"
 set room4_value = "$&room4"
 option temp=125
-tran 100n 200u
+tran 1u 200u
 meas tran hot1 avg i(VS1) from=180u to=200u
 meas tran hot4 avg i(VS4) from=180u to=200u
 

@@ -58,7 +58,7 @@ def deck():
         sink = device("nmos", f"xsinks.xmnb{k}a")
         probes.append(f"{sink}[gm] {sink}[ids]")
     lines = [HEAD, ".save " + probes[0]] + ["+ " + probe for probe in probes[1:]]
-    lines += [".tran 100n 150u", "", ".control", "run", "",
+    lines += [".tran 1u 150u", "", ".control", "run", "",
               "* Vds less Vdsat at the end of the run",
               "* Sooch bottom devices run in triode by design and are not listed."]
     for label, model, path in SATURATED:
