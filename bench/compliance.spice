@@ -27,8 +27,28 @@ VS2 F F2 0
 VS3 F F3 0
 VS4 F F4 0
 
-.save i(VS1) i(VS2) i(VS3) i(VS4) v(F)
-.tran 1u 2.2m
+* Cascode body current
+* A replica unit at each output's bias reads the impact-ionisation hole
+* current, which no probe reaches inside an extracted netlist. Its gate and
+* source copy IREF and the stack's NB node, its drain sits on the swept
+* output, and its body returns to its source through VBn, as in the drawn
+* isolated wells. The replicas draw from the sweep source, not through VSn.
+EG  RG  0 xdut.iref 0 1
+ES1 RS1 0 xdut.xsinks.nb1 0 1
+ES2 RS2 0 xdut.xsinks.nb2 0 1
+ES3 RS3 0 xdut.xsinks.nb3 0 1
+ES4 RS4 0 xdut.xsinks.nb4 0 1
+XR1 F RG RS1 RB1 sg13_hv_nmos w=14u l=7u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XR2 F RG RS2 RB2 sg13_hv_nmos w=14u l=7u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XR3 F RG RS3 RB3 sg13_hv_nmos w=14u l=7u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XR4 F RG RS4 RB4 sg13_hv_nmos w=14u l=7u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+VB1 RB1 RS1 0
+VB2 RB2 RS2 0
+VB3 RB3 RS3 0
+VB4 RB4 RS4 0
+
+.save i(VS1) i(VS2) i(VS3) i(VS4) v(F) i(VB1) i(VB2) i(VB3) i(VB4)
+.tran 5u 2.2m
 
 .control
 run
@@ -60,5 +80,19 @@ meas tran sweep_low_v find v(F) at=200u
 meas tran sweep_high_v find v(F) at=2.2m
 print sweep_low_v
 print sweep_high_v
+
+* Body current of each output's two cascode units, output at VDD
+meas tran body1 find i(VB1) at=2.2m
+meas tran body2 find i(VB2) at=2.2m
+meas tran body3 find i(VB3) at=2.2m
+meas tran body4 find i(VB4) at=2.2m
+let body_na = 2e9*abs(body1)
+print body_na
+let body_na = 2e9*abs(body2)
+print body_na
+let body_na = 2e9*abs(body3)
+print body_na
+let body_na = 2e9*abs(body4)
+print body_na
 .endc
 .end
