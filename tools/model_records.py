@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import dataclasses
 import re
 import shlex
 import subprocess
@@ -206,9 +207,11 @@ def save_plot(figure, name):
 # Mismatch
 # ----------------------------------------------------------------------------
 
-def model_mismatch(model, vdd, samples, seed):
+def model_mismatch(model, vdd, samples, seed, zero_mean=False):
     rng = np.random.default_rng(seed)
     matching = nm.kit_matching()
+    if zero_mean:
+        matching = dataclasses.replace(matching, rhigh_mean_sigmas=0.0)
     return np.array([nm.mismatch_sample(model, rng, matching).operating_point(vdd)["iout"]
                      for _ in range(samples)])
 
@@ -241,10 +244,13 @@ def mismatch(arguments):
     # Model samples
     nominal = model.operating_point(vdd)["iout"]
     modelled = model_mismatch(model, vdd, arguments.samples, MISMATCH_SEED)
+
+    # The kit draws rhigh about a mean of one sigma; the same seed without it
+    centred = model_mismatch(model, vdd, arguments.samples, MISMATCH_SEED, zero_mean=True)
     print(f"\nMismatch at typical, {vdd:g} V, model seed {MISMATCH_SEED}, bench seeds 1 to {BENCH_SAMPLES}, "
           f"model without mismatch {nominal.mean() * 1e6:.4f} uA")
     rows, errors = [], {}
-    for label, currents in (("model", modelled), ("extracted", extracted)):
+    for label, currents in (("model", modelled), ("model, rhigh zero-mean", centred), ("extracted", extracted)):
         outer = output_error_pct(currents, 1, 4)
         inner = output_error_pct(currents, 2, 3)
         errors[label] = outer
