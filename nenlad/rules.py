@@ -30,6 +30,7 @@ PSD         = (14, 0)
 NWELL       = (31, 0)
 PWELL       = (46, 0)
 PWELL_BLOCK = (46, 21)
+NBULAY      = (32, 0)
 GATPOLY     = (5, 0)
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -124,28 +125,9 @@ def beyond(rest, outline, radius):
     return rest - db.Region([shape.minkowski_sum(edge, False) for edge in near.each()])
 
 
-def lu_b(layout, cell):
-    activ = region(layout, cell, ACTIV)
-    psd = region(layout, cell, PSD)
-    everywhere = db.Region(cell.bbox().enlarged(1, 1))
-
-    # Derived layers of the SG13G2 Layout Rules, section 4.2, for LU.b of
-    # section 7.2.2
-    #   nSD            NOT (pSD OR nSD:block) OR nSD:drawing
-    #   PWell          NOT (NWell OR PWell:block) OR PWell:drawing
-    #   N+Activ        Activ AND nSD, taken inside PWell as LU.b asks
-    #   substrate tie  (Activ AND pSD) inside PWell
-    nsd = (everywhere - psd - region(layout, cell, NSD_BLOCK)) + region(layout, cell, NSD)
-    pwell = (everywhere - region(layout, cell, NWELL) - region(layout, cell, PWELL_BLOCK)) \
-        + region(layout, cell, PWELL)
-    nplus = activ & nsd & pwell
-    ties = activ & psd & pwell
-
-    if nplus.is_empty():
-        raise RulesError(f"{cell.name}: no N+ active outside NWell, so LU.b has nothing to measure")
-    if ties.is_empty():
-        raise RulesError(f"{cell.name}: N+ active but no substrate tie (P+ active outside NWell)")
-
+def farthest(layout, nplus, ties):
+    """Largest distance from nplus to the nearest of ties, in database units,
+    and the N+ piece that holds the farthest point."""
     # Double the radius until the ties cover every N+ area, then bisect.
     # The disk is inscribed in the circle, so the figure can only read high,
     # by at most 0.12 % plus one step.
@@ -171,8 +153,55 @@ def lu_b(layout, cell):
 
     # An N+ area that is also a tie (nSD drawn over pSD) is at distance 0
     piece = max((rest if high else nplus).each(), key=lambda polygon: polygon.area())
-    return dict(distance=high * layout.dbu, where=microns(layout, piece.bbox().center()),
-                areas=nplus.count(), ties=ties.count())
+    return high, piece
+
+
+def lu_b(layout, cell):
+    activ = region(layout, cell, ACTIV)
+    psd = region(layout, cell, PSD)
+    everywhere = db.Region(cell.bbox().enlarged(1, 1))
+
+    # Derived layers of the SG13G2 Layout Rules, section 4.2, for LU.b of
+    # section 7.2.2
+    #   nSD            NOT (pSD OR nSD:block) OR nSD:drawing
+    #   PWell          NOT (NWell OR PWell:block) OR PWell:drawing
+    #   N+Activ        Activ AND nSD, taken inside PWell as LU.b asks
+    #   substrate tie  (Activ AND pSD) inside PWell
+    nsd = (everywhere - psd - region(layout, cell, NSD_BLOCK)) + region(layout, cell, NSD)
+    nwell = region(layout, cell, NWELL)
+    pwell = (everywhere - nwell - region(layout, cell, PWELL_BLOCK)) + region(layout, cell, PWELL)
+    nplus = activ & nsd & pwell
+    ties = activ & psd & pwell
+
+    if nplus.is_empty():
+        raise RulesError(f"{cell.name}: no N+ active outside NWell, so LU.b has nothing to measure")
+    if ties.is_empty():
+        raise RulesError(f"{cell.name}: N+ active but no substrate tie (P+ active outside NWell)")
+
+    # An isolated p-well (nBuLay outside NWell, as the kit's deck derives it)
+    # is held only by its own ties, and the substrate only by ties outside
+    # every isolated p-well, so each is measured apart.
+    isolated = (region(layout, cell, NBULAY) - nwell) & pwell
+    substrate = everywhere - isolated
+    domains = [("the substrate", substrate)] + [
+        ("the isolated p-well at ({:.3f}, {:.3f}) um".format(*microns(layout, well.bbox().center())),
+         db.Region(well)) for well in isolated.each()]
+
+    worst = None
+    for name, domain in domains:
+        inside = nplus & domain
+        if inside.is_empty():
+            continue
+        own = ties & domain
+        if own.is_empty():
+            raise RulesError(f"{cell.name}: N+ active in {name} but no tie there")
+        distance, piece = farthest(layout, inside, own)
+        if worst is None or distance > worst[0]:
+            worst = (distance, piece)
+
+    distance, piece = worst
+    return dict(distance=distance * layout.dbu, where=microns(layout, piece.bbox().center()),
+                areas=nplus.count(), ties=ties.count(), wells=isolated.count())
 
 
 # ----------------------------------------------------------------------------
@@ -229,7 +258,8 @@ def report(found):
         result = found["lu_b"]
         lines.append(f"lu_b_um = {result['distance']:.3f}")
         lines.append(f"LU.b worst point at ({result['where'][0]:.3f}, {result['where'][1]:.3f}) um, "
-                     f"limit {LU_B_LIMIT_UM:g} um, {result['areas']} N+ areas, {result['ties']} ties")
+                     f"limit {LU_B_LIMIT_UM:g} um, {result['areas']} N+ areas, {result['ties']} ties, "
+                     f"{result['wells']} isolated p-wells")
 
     if "wide_space" in found:
         result = found["wide_space"]
@@ -292,15 +322,17 @@ def main(argv=None):
         formatter_class=argparse.RawDescriptionHelpFormatter,
         description="Measure two SG13G2 layout rules on the flattened cell and print them:\n"
                     "  lu_b_um               largest distance from N+ active outside NWell to the\n"
-                    "                        nearest substrate tie (LU.b, at most 20 um)\n"
+                    "                        nearest tie of its own p-well, the substrate or an\n"
+                    "                        isolated p-well (LU.b, at most 20 um)\n"
                     "  wide_space_margin_um  smallest space beside a wide metal line less the space\n"
                     "                        required (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), negative when violated",
         epilog="A layer with no wide shape is not judged and is listed as such. A margin is searched\n"
                f"up to {MARGIN_CAP_UM:g} um, and the figure reads {MARGIN_CAP_UM:g} when no wide shape has a\n"
                "neighbour within reach or when no metal has a wide shape. Exit status 1 for a missing\n"
-               "or unreadable GDS, a missing cell, a cell with no N+ active or no substrate tie\n"
-               "(LU.b), a cell with no metal (wide spacing), and any unexpected error. A violated\n"
-               "rule is only a figure, and the exit status stays 0.",
+               "or unreadable GDS, a missing cell, a cell with no N+ active or no substrate tie, N+\n"
+               "active in a p-well with no tie of its own (LU.b), a cell with no metal (wide\n"
+               "spacing), and any unexpected error. A violated rule is only a figure, and the exit\n"
+               "status stays 0.",
     )
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("cell", nargs="?", help="cell to measure, by default the only top cell")

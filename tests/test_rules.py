@@ -19,6 +19,7 @@ ACTIV       = (1, 0)
 PSD         = (14, 0)
 NWELL       = (31, 0)
 PWELL_BLOCK = (46, 21)
+NBULAY      = (32, 0)
 METAL = {
     "Metal1":    (8, 0),
     "Metal2":    (10, 0),
@@ -171,6 +172,51 @@ def test_lu_b_tie_only_outside_nwell(capsys, tmp_path, cover, expected):
     assert distance == pytest.approx(expected, abs=0.01)
 
 
+def isolated_well(x0, y0, x1, y1):
+    """An n-well ring 2 um wide around the hole, with nBuLay 1 um into it."""
+    return [(NWELL, (x0 - 2, y0 - 2, x1 + 2, y0)), (NWELL, (x0 - 2, y1, x1 + 2, y1 + 2)),
+            (NWELL, (x0 - 2, y0, x0, y1)), (NWELL, (x1, y0, x1 + 2, y1)),
+            (NBULAY, (x0 - 1, y0 - 1, x1 + 1, y1 + 1))]
+
+
+def test_lu_b_isolated_well_counts_its_own_tie_only(capsys, tmp_path):
+    # The substrate tie sits 7 um from the N+ across the ring, the well's own
+    # tie 13 um away inside the hole
+    shapes = (isolated_well(0, 0, 20, 10) + tie(-6, 4, -5, 6)
+              + nplus(1, 4, 2, 6) + tie(14, 1, 15, 9) + tie(-30, 4, -29, 6) + nplus(-24, 4, -23, 6))
+    distance, where = run_lu_b(capsys, tmp_path, shapes)
+    assert distance == pytest.approx(13.0, abs=0.01)
+    assert where == pytest.approx((1.0, 5.0), abs=0.01)
+
+
+def test_lu_b_substrate_ignores_a_well_tie(capsys, tmp_path):
+    # The substrate N+ is 7 um from the well's tie but 17 um from its own
+    shapes = (isolated_well(0, 0, 20, 10) + tie(1, 4, 2, 6) + nplus(3, 4, 4, 6)
+              + nplus(-6, 4, -5, 6) + tie(-23, 4, -22, 6))
+    distance, where = run_lu_b(capsys, tmp_path, shapes)
+    assert distance == pytest.approx(17.0, abs=0.01)
+    assert where == pytest.approx((-5.0, 5.0), abs=0.01)
+
+
+@pytest.mark.parametrize("well_gap, substrate_gap", [(15, 9), (9, 15)])
+def test_lu_b_worst_of_well_and_substrate_in_either_order(capsys, tmp_path, well_gap, substrate_gap):
+    shapes = (isolated_well(0, 0, 30, 10) + tie(1, 4, 2, 6) + nplus(2 + well_gap - 1, 4, 2 + well_gap, 6)
+              + tie(-8, 4, -7, 6) + nplus(-8 - substrate_gap, 4, -7 - substrate_gap, 6))
+    distance, where = run_lu_b(capsys, tmp_path, shapes)
+    assert distance == pytest.approx(max(well_gap, substrate_gap), abs=0.01)
+    assert (where[0] > 0) == (well_gap > substrate_gap)
+
+
+def test_lu_b_two_wells_measured_apart(capsys, tmp_path):
+    # The second well has a tie 4 um from its N+, the first one 8 um
+    shapes = (isolated_well(0, 0, 20, 10) + tie(1, 4, 2, 6) + nplus(9, 4, 10, 6)
+              + isolated_well(30, 0, 50, 10) + tie(31, 4, 32, 6) + nplus(35, 4, 36, 6)
+              + tie(-6, 4, -5, 6) + nplus(-8, 4, -7, 6))
+    distance, where = run_lu_b(capsys, tmp_path, shapes)
+    assert distance == pytest.approx(8.0, abs=0.01)
+    assert where[0] == pytest.approx(10.0, abs=0.01)
+
+
 # ----------------------------------------------------------------------------
 # LU.b inputs that must fail
 # ----------------------------------------------------------------------------
@@ -181,6 +227,12 @@ def test_lu_b_tie_only_outside_nwell(capsys, tmp_path, cover, expected):
     (nplus(-1, -1, 0, 2) + nplus(1, 0, 10, 1), "no substrate tie"),     # tie drawn without pSD
     ([(PSD, (-1, -1, 0, 2))] + nplus(1, 0, 10, 1), "no substrate tie"),  # pSD without Activ
     (tie(-1, -1, 0, 2) + nplus(1, 0, 10, 1) + [(NWELL, (-2, -2, 11, 3))], "no N+ active outside NWell"),
+    # N+ in an isolated p-well with only a substrate tie beside it
+    (isolated_well(0, 0, 20, 10) + nplus(1, 4, 2, 6) + tie(-6, 4, -5, 6),
+     "N+ active in the isolated p-well at (10.000, 5.000) um but no tie there"),
+    # Substrate N+ with only a well tie
+    (isolated_well(0, 0, 20, 10) + tie(1, 4, 2, 6) + nplus(-6, 4, -5, 6),
+     "N+ active in the substrate but no tie there"),
 ])
 def test_lu_b_cannot_run(capsys, tmp_path, shapes, message):
     code, out, err = measure(capsys, write_gds(tmp_path / "lu.gds", shapes), "--only", "lu_b")
