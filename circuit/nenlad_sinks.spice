@@ -7,34 +7,52 @@
 * Reference stack
 * Sooch stack with all gates on IREF. Each stack is two bottom units of
 * 7u/14u (196 um2 together, for a pair sigma near 0.7% at IC 3 to 8) and two
-* cascode units of 14u/7u (four times the bottom W/L). Every unit is one
+* cascode units of 20u/5u (eight times the bottom W/L). Every unit is one
 * drawn finger with its own source and drain, and its own mismatch draw.
+*
+* Each stack's cascodes sit in an isolated p-well with their body on NB.
+* The hv models carry impact ionisation, and with the body on VSS the holes
+* leave through the substrate while the drain keeps the electrons, so the
+* output rises by up to 4 % from 0.6 V to 3.6 V. On NB the holes return
+* through the bottom units, which must then stay saturated. The 8:1 ratio
+* holds them at 0.12 V or more at -40 C, where 4:1 gave about 0.10 V and
+* left 1.3 % of the rise.
+*
+* The n-well ring and nBuLay of every well are tied to IREF, so that the
+* p-well junction (about 0.6 pF per well) lies between a cascode's gate and
+* source, which move together. On VDD it would feed the supply ripple into
+* NB, about 2 uA/V at 1 MHz. The price is the nBuLay to substrate leakage,
+* which IREF loses, about 0.9 nA per well at 125 C in the kit's diode model
+* (-0.45 % on every output). Magic extracts little of the well junctions
+* (some 30 fF per well) and the kit's isolbox is not placed, because signoff
+* takes no isolbox instance in the schematic, so no simulation here carries
+* them.
 XMNB0A NB0   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XMNB0B NB0   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNC0A IREF  IREF NB0 VSS sg13_hv_nmos w=14u l=7u  ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XMNC0B IREF  IREF NB0 VSS sg13_hv_nmos w=14u l=7u  ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XMNC0A IREF  IREF NB0 NB0 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XMNC0B IREF  IREF NB0 NB0 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 
 * Output sinks, 1:1
 * Same units as the reference stack.
 XMNB1A NB1   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XMNB1B NB1   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNC1A IOUT1 IREF NB1 VSS sg13_hv_nmos w=14u l=7u  ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XMNC1B IOUT1 IREF NB1 VSS sg13_hv_nmos w=14u l=7u  ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XMNC1A IOUT1 IREF NB1 NB1 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XMNC1B IOUT1 IREF NB1 NB1 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 
 XMNB2A NB2   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XMNB2B NB2   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNC2A IOUT2 IREF NB2 VSS sg13_hv_nmos w=14u l=7u  ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XMNC2B IOUT2 IREF NB2 VSS sg13_hv_nmos w=14u l=7u  ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XMNC2A IOUT2 IREF NB2 NB2 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XMNC2B IOUT2 IREF NB2 NB2 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 
 XMNB3A NB3   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XMNB3B NB3   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNC3A IOUT3 IREF NB3 VSS sg13_hv_nmos w=14u l=7u  ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XMNC3B IOUT3 IREF NB3 VSS sg13_hv_nmos w=14u l=7u  ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XMNC3A IOUT3 IREF NB3 NB3 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XMNC3B IOUT3 IREF NB3 NB3 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 
 XMNB4A NB4   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
 XMNB4B NB4   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNC4A IOUT4 IREF NB4 VSS sg13_hv_nmos w=14u l=7u  ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XMNC4B IOUT4 IREF NB4 VSS sg13_hv_nmos w=14u l=7u  ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XMNC4A IOUT4 IREF NB4 NB4 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XMNC4B IOUT4 IREF NB4 NB4 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 
 * Power-down pull-down on the gates
 XMPDN  IREF  PDN  VSS VSS sg13_hv_nmos w=1u  l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u

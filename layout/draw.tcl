@@ -42,3 +42,15 @@ proc hv_ring {x0 y0 x1 y1} {
     rect hvpsd [expr {$x0 - 0.17}] [expr {$y0 - 0.17}] [expr {$x0 + 0.17}] [expr {$y1 + 0.17}]
     rect hvpsd [expr {$x1 - 0.17}] [expr {$y0 - 0.17}] [expr {$x1 + 0.17}] [expr {$y1 + 0.17}]
 }
+
+# hv n-tap ring on the box's outline, widened as hv_ring
+proc hv_nring {x0 y0 x1 y1} {
+    tech unlock *
+    box values $x0 $y0 $x1 $y1
+    sg13g2::guard_ring_draw hvnsc hvnsd
+    rect hvnsd [expr {$x0 - 0.17}] [expr {$y0 - 0.17}] [expr {$x1 + 0.17}] [expr {$y0 + 0.17}]
+    rect hvnsd [expr {$x0 - 0.17}] [expr {$y1 - 0.17}] [expr {$x1 + 0.17}] [expr {$y1 + 0.17}]
+    rect hvnsd [expr {$x0 - 0.17}] [expr {$y0 - 0.17}] [expr {$x0 + 0.17}] [expr {$y1 + 0.17}]
+    rect hvnsd [expr {$x1 - 0.17}] [expr {$y0 - 0.17}] [expr {$x1 + 0.17}] [expr {$y1 + 0.17}]
+    tech revert
+}

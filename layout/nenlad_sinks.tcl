@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# nenlad_sinks.tcl  Sink array in common centroid
+# nenlad_sinks.tcl  Sink array with cascodes in isolated p-wells
 # ----------------------------------------------------------------------------
 
 units microns
@@ -8,23 +8,40 @@ load nenlad_sinks
 box values 0 0 0 0
 
 # ----------------------------------------------------------------------------
-# Array plan
+# Floor plan
 # ----------------------------------------------------------------------------
 
-# Units of the top rows, left to right. The bottom rows hold their point image.
+# Bottom units of the top row, left to right. The lower row holds their point
+# image. The cascode wells sit above the array in the order of `wells`.
 set pattern {D 1 2 R 3 4 D}
+set wells   {1 2 R 3 4}
 set pitch   9.2
-set row1    24.84
 set row2    8.84
-set ring_x  {-32.8 37.3}
-set ring_y  {-33.44 33.44}
+set ring_x  {-38.2 38.2}
+set ring_y  {-17.9 75.47}
+set strip_y 17.9
 set pull_x  34.6
-set pin_top 33.61
+set pin_top 75.64
 
 proc column {j} { return [expr {($j - 3) * $::pitch}] }
 
-# Output order of the IOUT and NB tracks in row 4
-set track_order {R 1 2 3 4}
+# Wells, one per stack, sharing their n-well walls and one nBuLay
+#   well pitch        13.8
+#   hole              +-5.9 by 22.57 to 70.80
+#   p-tap ring        +-4.7 by 23.74 to 69.63
+#   n-tap ring        +-6.9 by 21.57 to 71.80, on the 2 um walls
+#   cascode origins   35.84 (turned) and 57.53
+set well_pitch 13.8
+set hole_y     {22.57 70.80}
+set ptap_y     {23.74 69.63}
+set ntap_y     {21.57 71.80}
+set lower_y    35.84
+set upper_y    57.53
+
+proc well_x {k} { return [expr {($k - 2) * $::well_pitch}] }
+
+# Output order of the NB tracks below the array
+set track_order {1 2 3 4}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -36,27 +53,23 @@ source [file join [file dirname [info script]] draw.tcl]
 # Generator cells
 # ----------------------------------------------------------------------------
 
-# Cascodes carry their gate contact on the far side from the bottom units, so
-# the source strip runs straight down to the bottom unit's drain in Metal1.
 set bottom  [magic::gencell_makecell sg13g2::sg13_hv_nmos w 7 l 14 nf 1 guard 0 \
     viasrc 0 viadrn 0 viagate 0 doports 0]
-set cascode [magic::gencell_makecell sg13g2::sg13_hv_nmos w 14 l 7 nf 1 guard 0 \
+set cascode [magic::gencell_makecell sg13g2::sg13_hv_nmos w 20 l 5 nf 1 guard 0 \
     viasrc 0 viadrn 0 viagate 0 botc 0 doports 0]
 set switch  [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1 l 2 nf 1 guard 0 \
     viasrc 0 viadrn 0 viagate 0 botc 0 doports 0]
 
 # ----------------------------------------------------------------------------
-# Units
+# Bottom array
 # ----------------------------------------------------------------------------
 
-# Bottom units are turned a quarter so that both unit sizes share one column
-# pitch. Rows 3 and 4 are rows 2 and 1 turned half a circle about the centre.
+# Bottom units are turned a quarter. The lower row is the upper row turned
+# half a circle about the centre.
 for {set j 0} {$j < 7} {incr j} {
     set x [column $j]
-    place $cascode 0   $x $row1
-    place $bottom  90  $x $row2
-    place $bottom  270 $x [expr {-$row2}]
-    place $cascode 180 $x [expr {-$row1}]
+    place $bottom 90  $x $row2
+    place $bottom 270 $x [expr {-$row2}]
 }
 place $switch 0 $pull_x $row2
 
@@ -68,34 +81,93 @@ lassign $ring_x x0 x1
 lassign $ring_y y0 y1
 hv_ring $x0 $y0 $x1 $y1
 
-# Centre strip keeps the inner rows within 20 um of a tie (LU.b)
-box values [lindex $ring_x 0] -0.08 [lindex $ring_x 1] 0.08
-sg13g2::hvsubconn_draw
-rect metal1 [lindex $ring_x 0] -0.25 [lindex $ring_x 1] 0.25
+# Centre strip keeps the array within 20 um of a tie (LU.b), and the strip
+# between the array and the wells closes the ring around each
+foreach y [list 0 $strip_y] {
+    box values $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
+    sg13g2::hvsubconn_draw
+    rect metal1 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+}
 
 # ----------------------------------------------------------------------------
-# Metal1 straps
+# Isolated p-wells
 # ----------------------------------------------------------------------------
 
+lassign $hole_y hole0 hole1
+lassign $ptap_y ptap0 ptap1
+lassign $ntap_y ntap0 ntap1
+set edge [expr {[well_x 4] + 5.9 + 2.0}]
+
+rect nwell [expr {-$edge}] [expr {$hole0 - 2.0}] $edge [expr {$hole1 + 2.0}]
+for {set k 0} {$k < 5} {incr k} {
+    set xw [well_x $k]
+    box values [expr {$xw - 5.9}] $hole0 [expr {$xw + 5.9}] $hole1
+    erase nwell
+    paint pwell
+}
+
+# nBuLay reaches halfway into the outer wall
+tech unlock *
+rect dnwell [expr {1.0 - $edge}] [expr {$hole0 - 1.0}] [expr {$edge - 1.0}] [expr {$hole1 + 1.0}]
+tech revert
+
+# n-tap ring on the walls, p-tap ring inside each hole
+for {set k 0} {$k < 5} {incr k} {
+    set xw [well_x $k]
+    hv_nring [expr {$xw - 6.9}] $ntap0 [expr {$xw + 6.9}] $ntap1
+    hv_ring  [expr {$xw - 4.7}] $ptap0 [expr {$xw + 4.7}] $ptap1
+}
+
+# ----------------------------------------------------------------------------
+# Cascodes
+# ----------------------------------------------------------------------------
+
+# Two units per well, one above the other. The lower unit is turned so that
+# its gate contact faces the wall, and the drain (west) and source (east)
+# strips of both units run straight through.
+set gap_y [expr {($lower_y + $upper_y) / 2}]
+for {set k 0} {$k < 5} {incr k} {
+    set xw [well_x $k]
+    place $cascode 180 $xw $lower_y
+    place $cascode 0   $xw $upper_y
+
+    # Drain and source strips joined, source to the p-tap ring
+    rect metal1 [expr {$xw - 2.82}] [expr {$lower_y + 9.7}] [expr {$xw - 2.56}] [expr {$upper_y - 9.9}]
+    rect metal1 [expr {$xw + 2.56}] [expr {$lower_y + 9.7}] [expr {$xw + 2.82}] [expr {$upper_y - 9.9}]
+    rect metal1 [expr {$xw + 2.56}] [expr {$gap_y - 0.25}] [expr {$xw + 4.78}] [expr {$gap_y + 0.25}]
+
+    # Gates to the n-tap ring in Metal2
+    set gate_x [expr {$xw - 1.0}]
+    foreach gate [list [expr {$upper_y + 10.125}] [expr {$lower_y - 10.125}]] \
+            tap  [list $ntap1 $ntap0] {
+        via1  $gate_x $gate
+        vline metal2 $gate_x $gate $tap
+        via1  $gate_x $tap
+    }
+
+    # Drain up to the pin
+    set out_x [expr {$xw - 2.69}]
+    via1  $out_x $upper_y
+    via2  $out_x $upper_y
+    vline metal3 $out_x $upper_y $pin_top
+}
+
+# Reference cascodes as diodes, one strap for both units
+set xw [well_x [lsearch $wells R]]
+rect metal1 [expr {$xw - 2.82}] [expr {$upper_y + 9.7}] [expr {$xw - 2.3}] [expr {$upper_y + 10.205}]
+
+# ----------------------------------------------------------------------------
+# Metal1 straps of the array
+# ----------------------------------------------------------------------------
+
+# Bottom sources to the centre strip
 for {set j 0} {$j < 7} {incr j} {
     set x [column $j]
-
-    # Bottom sources to the centre strip
     rect metal1 [expr {$x - 3.0}] 0 [expr {$x + 3.0}] [expr {$row2 - 7.1}]
     rect metal1 [expr {$x - 3.0}] [expr {7.1 - $row2}] [expr {$x + 3.0}] 0
-
-    # Cascode source to bottom drain, inside the bottom unit's gate strip
-    rect metal1 [expr {$x + 3.17}] [expr {$row2 + 7.2}] [expr {$x + 3.43}] [expr {$row1 - 7.0}]
-    rect metal1 [expr {$x + 3.17}] [expr {$row1 - 7.3}] [expr {$x + 3.82}] [expr {$row1 - 6.9}]
-    rect metal1 [expr {$x - 3.43}] [expr {7.0 - $row1}] [expr {$x - 3.17}] [expr {-7.2 - $row2}]
-    rect metal1 [expr {$x - 3.82}] [expr {6.9 - $row1}] [expr {$x - 3.17}] [expr {7.3 - $row1}]
 }
 
 # Gate lines, IREF, dummies left out
-set left  [expr {[column 1] - 3.48}]
-set right [expr {[column 5] + 3.48}]
-rect metal1 $left [expr {$row1 + 7.045}] $right [expr {$row1 + 7.205}]
-rect metal1 $left [expr {-7.205 - $row1}] $right [expr {-7.045 - $row1}]
 for {set j 1} {$j < 5} {incr j} {
     set x0 [expr {[column $j] + 3.64}]
     set x1 [expr {[column [expr {$j + 1}]] - 3.64}]
@@ -103,15 +175,9 @@ for {set j 1} {$j < 5} {incr j} {
     rect metal1 $x0 [expr {-0.5 - $row2}] $x1 [expr {0.5 - $row2}]
 }
 
-# Reference cascodes as diodes
-rect metal1 -3.82 [expr {$row1 + 6.8}] -3.56 [expr {$row1 + 7.1}]
-rect metal1 3.56 [expr {-7.1 - $row1}] 3.82 [expr {-6.8 - $row1}]
-
 # Dummies, every terminal to the centre strip
 foreach j {0 6} {
     set x [column $j]
-    rect metal1 [expr {$x - 3.82}] [expr {$row1 + 6.8}] [expr {$x + 3.82}] [expr {$row1 + 7.205}]
-    rect metal1 [expr {$x - 3.82}] [expr {-7.205 - $row1}] [expr {$x + 3.82}] [expr {-6.8 - $row1}]
     foreach y [list $row2 [expr {-$row2}]] {
         rect metal1 [expr {$x - 3.80}] [expr {$y + 6.9}] [expr {$x + 3.80}] [expr {$y + 7.32}]
         rect metal1 [expr {$x - 3.80}] [expr {$y - 7.32}] [expr {$x + 3.80}] [expr {$y - 6.9}]
@@ -119,42 +185,58 @@ foreach j {0 6} {
 }
 
 # ----------------------------------------------------------------------------
-# Metal2 and Metal3 nets
+# NB and IREF nets
 # ----------------------------------------------------------------------------
 
-# Each output runs down a Metal3 line at the west strip of its top column
-# and meets its bottom column on a Metal2 track across row 4. NB runs down
-# the east strip alike.
+# Each NB leaves the foot of its p-tap ring in Metal3, meets the drain of its
+# upper bottom unit on the way down and crosses to the point image on a
+# Metal2 track below the array.
+set drain_y [expr {$row2 + 7.19}]
 for {set j 1} {$j < 6} {incr j} {
-    set name  [lindex $pattern $j]
-    set i     [lsearch $track_order $name]
-    set top   [column $j]
-    set image [column [expr {6 - $j}]]
-    set out_y [expr {-$row1 - 3.6 - 0.6 * $i}]
-    set nb_y  [expr {-$row1 + 6.0 - 0.6 * $i}]
+    set name [lindex $pattern $j]
+    set xw   [well_x [lsearch $wells $name]]
+    set x    [expr {[column $j] + 1.2}]
 
-    # Output
-    via1  [expr {$top - 3.69}] $row1
-    via2  [expr {$top - 3.69}] $row1
-    vline metal3 [expr {$top - 3.69}] $pin_top $out_y
-    via2  [expr {$top - 3.69}] $out_y
-    hline metal2 [expr {$top - 3.69}] [expr {$image + 3.69}] $out_y
-    via1  [expr {$image + 3.69}] $out_y
+    # Well to the line
+    if {abs($x - $xw) < 4.2} {
+        via1 $x $ptap0
+    } else {
+        set start [expr {$x > $xw ? $xw + 4.2 : $xw - 4.2}]
+        via1  $start $ptap0
+        hline metal2 $start $x $ptap0
+    }
+    via2 $x $ptap0
 
-    # NB
-    via1  [expr {$top + 3.69}] $row1
-    via2  [expr {$top + 3.69}] $row1
-    vline metal3 [expr {$top + 3.69}] $row1 $nb_y
-    via2  [expr {$top + 3.69}] $nb_y
-    hline metal2 [expr {$top + 3.69}] [expr {$image - 3.69}] $nb_y
-    via1  [expr {$image - 3.69}] $nb_y
+    # Upper bottom unit
+    via1 $x $drain_y
+    via2 $x $drain_y
+
+    if {$name eq "R"} {
+        vline metal3 $x $ptap0 [expr {-$drain_y}]
+        via1 $x [expr {-$drain_y}]
+        via2 $x [expr {-$drain_y}]
+        continue
+    }
+
+    # Lower bottom unit, through its track
+    set image [expr {[column [expr {6 - $j}]] - 1.2}]
+    set track [expr {-$drain_y - 0.87 - 0.6 * [lsearch $track_order $name]}]
+    vline metal3 $x $ptap0 $track
+    via2  $x $track
+    hline metal2 $x $image $track
+    via2  $image $track
+    vline metal3 $image $track [expr {-$drain_y}]
+    via2  $image [expr {-$drain_y}]
+    via1  $image [expr {-$drain_y}]
 }
 
-# Inner gate lines to the IREF line
-via1 -3.69 $row2
-via2 -3.69 $row2
-via1 -3.69 [expr {-$row2}]
-via2 -3.69 [expr {-$row2}]
+# Array gate lines to the wells' n-tap ring
+set iref_x -4.6
+foreach y [list $row2 [expr {-$row2}] $ntap0] {
+    via1 $iref_x $y
+    via2 $iref_x $y
+}
+vline metal3 $iref_x [expr {-$row2}] $ntap0
 
 # ----------------------------------------------------------------------------
 # Power-down pull-down
@@ -178,10 +260,10 @@ hline metal2 $pull_x [expr {[lindex $ring_x 1] + 0.15}] $pin_y
 # Pins
 # ----------------------------------------------------------------------------
 
-for {set j 1} {$j < 6} {incr j} {
-    set name [lindex $pattern $j]
+for {set k 0} {$k < 5} {incr k} {
+    set name [lindex $wells $k]
     if {$name eq "R"} {set name IREF} else {set name IOUT$name}
-    set x [expr {[column $j] - 3.69}]
+    set x [expr {[well_x $k] - 2.69}]
     box values [expr {$x - 0.18}] [expr {$pin_top - 0.4}] [expr {$x + 0.18}] $pin_top
     label $name c metal3
 }
