@@ -79,7 +79,8 @@ The macro is built from the blocks below, each one SPICE subcircuit.
      - schematic only
    * - nenlad_sinks
      - Sooch-stacked reference and four sinks. Each stack has two bottom
-       units of 7/14 um and two cascode units of 14/7 um. A gate pull-down
+       units of 7/14 um and two cascode units of 20/5 um, which sit in an
+       isolated p-well with their bodies on their sources. A gate pull-down
        serves power-down.
      - drawn
    * - nenlad_pd

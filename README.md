@@ -39,13 +39,13 @@ The blocks are listed below, one SPICE subcircuit each in `circuit/`.
 |---|---|
 | nenlad_ladder | MPD, Rin (153 rhigh segments, 738 kohm), M1 (14 units), R1 to R4 (2, 2, 4 and 7 segments), M2 to M5 (2, 4, 4 and 28 units), TOP pull-down; drawn |
 | nenlad_mirror | Sooch-stacked sg13_hv PMOS mirror, 1:1, gate pull-up |
-| nenlad_sinks | Sooch-stacked reference and four sinks, each stack two bottom units of 7/14 um and two cascode units of 14/7 um, gate pull-down; drawn |
+| nenlad_sinks | Sooch-stacked reference and four sinks, each stack two bottom units of 7/14 um and two cascode units of 20/5 um in an isolated p-well, gate pull-down; drawn |
 | nenlad_pd | static CMOS buffer with long input devices, whose outputs swing from one rail to a diode-limited level |
 | nenlad | top level, wire loads between blocks |
 
 Every transistor unit of the ladder is 7.912 um by 30 um and every rhigh segment 0.5 um by 1.39 um, each a separate instance in the schematic, so schematic and extracted runs differ by wiring alone and each unit has its own mismatch draw. The unit counts come from `tools/refine_ladder.py --units`, which writes `nenlad/ladder.toml`, and `tools/ladder_netlist.py` types out `circuit/nenlad_ladder.spice` from it.
 
-Both mirrors use a Sooch stack: the cascode and the bottom device share the gate, so the cascode drop tracks Vdsat at every corner with no bias branch and no I*R drop. The PD buffer keeps every switch within the kit's 3.3 V gate-source maximum at 3.6 V. Only its input stage, whose gates sit on the PD pin, sees the full pin swing, and the pin's own stress is stated here for that reason. Its input devices are long, so that a PD level between the rails draws at most 24 uA of supply in all.
+Both mirrors use a Sooch stack: the cascode and the bottom device share the gate, so the cascode drop tracks Vdsat at every corner with no bias branch and no I*R drop. The sink cascodes of each stack sit in an isolated p-well with their bodies on their sources. The hv models carry impact ionisation, and with the bodies on VSS its hole current would leave through the substrate while the drain keeps the electrons, so that the outputs would rise by up to 4 % over their voltage range. The n-well rings and nBuLay of the wells are tied to IREF, so that the well junctions lie between the cascodes' gates and sources and do not couple the supply into the outputs. The PD buffer keeps every switch within the kit's 3.3 V gate-source maximum at 3.6 V. Only its input stage, whose gates sit on the PD pin, sees the full pin swing, and the pin's own stress is stated here for that reason. Its input devices are long, so that a PD level between the rails draws at most 24 uA of supply in all.
 
 ## 2 Pins
 
@@ -69,7 +69,7 @@ The table gives the rows of the specification.
 | line_regulation | at most 10 % p-p | 3.58 | 4.66 | 1.68 | extracted core | met |
 | nominal_output | 0.95 to 1.05 uA | 0.982 | | | extracted core | met |
 | supply_current | at most 20 uA | 9.40 | | | extracted core | met |
-| compliance, 2.0 V | at most 1 % | | 0.64 (-40 C), 0.39 (125 C) | | extracted core | met |
+| compliance, 2.0 V | at most 1 % | | 0.29 (-40 C), 0.15 (125 C) | | extracted core | met |
 | matching, 40 samples | sigma at most 1.5 % | 0.48 | | | extracted core | met |
 | startup | at most 2 % | 7e-5 | 2.1e-3 | 1e-5 | extracted core | met |
 | function_corners | 0.2 to 5.0 uA | 0.982 | 0.506 | 2.60 | extracted core | met |
@@ -92,10 +92,11 @@ The project's own rows follow the design review and are listed below.
 | pd_sweep_current, PD ramped between the rails | at most 30 uA | 23.7 uA | fast | extracted core |
 | pd_wake, PD fall to the slowest buffer output | at most 5 us | 2.26 us | slow | schematic PD buffer |
 | ladder_ripple, peak sum over 2.0 to 3.6 V | at most 8 % | 3.98 % | typical | extracted ladder, `signoff/nenlad_ladder.toml` |
-| sinks_ratio, each output against IREF | at most 2 % | 0.99 % | fast | extracted sinks, `signoff/nenlad_sinks.toml` |
-| sinks_compliance, 2.0 V, -40 and 125 C | at most 1 % | 0.63 % | fast process, -40 C | extracted sinks |
-| latchup_tie_distance (LU.b), own rule script | at most 20 um | 16.7 um, 16.0 um | ladder, sinks | drawn layout |
-| wide_metal_space, own rule script | margin at least 0 um | 1.06 um, 1.10 um | ladder, sinks | drawn layout |
+| sinks_ratio, each output against IREF | at most 2 % | 0.27 % | fast | extracted sinks, `signoff/nenlad_sinks.toml` |
+| sinks_compliance, 2.0 V, -40 and 125 C | at most 1 % | 0.29 % | fast process, -40 C | extracted sinks |
+| sinks_compliance_high, 3.3 and 3.6 V, -40 and 125 C | at most 1 % | 0.65 % | fast process, 3.6 V, -40 C | extracted sinks |
+| latchup_tie_distance (LU.b), own rule script | at most 20 um | 16.7 um, 8.8 um | ladder, sinks | drawn layout |
+| wide_metal_space, own rule script | margin at least 0 um | 1.06 um, 1.27 um | ladder, sinks | drawn layout |
 
 saturation_margin stays on the schematic because Vds less Vdsat is read from the devices' own operating parameters, which only schematic instance names reach. The schematics carry the same units as the drawn blocks, so their DC operating points differ by wiring alone. Its configuration adds the corners ff MOS with rhigh wcs (3.6 V, 125 C) and ss MOS with rhigh bcs (2.0 V, 125 C).
 
@@ -104,18 +105,20 @@ Both drawn blocks pass the kit's DRC with no error and match their schematics in
 | Block | Area | Layout |
 |---|---|---|
 | nenlad_ladder | 25,192 um2 | ![Ladder layout](doc/nenlad_ladder.png) |
-| nenlad_sinks | 4,810 um2 | ![Sinks layout](doc/nenlad_sinks.png) |
+| nenlad_sinks | 7,329 um2 | ![Sinks layout](doc/nenlad_sinks.png) |
 
-The compliance row is set at 2.0 V only. The table below gives the outputs' shift from 0.6 V to VDD at each corner's own supply and both temperature ends, with the output resistance that it implies (the sweep over the shift times the mean output current), from `signoff sim signoff/nenlad.toml compliance --corner NAME --at temp=-40,125` on 2026-12-25, on the extracted core and with `--schematic`. No row binds the figures at 3.3 and 3.6 V.
+The compliance row of the macro is set at 2.0 V only. The table below gives the outputs' shift from 0.6 V to VDD at each corner's own supply, and at 3.6 V for the slow corner, at both temperature ends, with the output resistance that it implies (the sweep over the shift times the mean output current). It comes from `signoff sim signoff/nenlad.toml compliance --corner NAME --at temp=-40,125` on 2026-12-25, on the extracted core and with `--schematic`. The sinks alone are held to 1 % at 3.3 and 3.6 V by sinks_compliance_high.
 
 | Corner, supply | Temperature | Shift, extracted | Shift, schematic | Output resistance |
 |---|---|---|---|---|
-| slow, 2.0 V | -40 C | 0.641 % | 0.640 % | 431 Mohm |
-| slow, 2.0 V | 125 C | 0.386 % | 0.386 % | 255 Mohm |
-| typical, 3.3 V | -40 C | 2.54 % | 2.54 % | 158 Mohm |
-| typical, 3.3 V | 125 C | 1.69 % | 1.69 % | 88 Mohm |
-| fast, 3.6 V | -40 C | 3.96 % | 3.96 % | 78 Mohm |
-| fast, 3.6 V | 125 C | 2.71 % | 2.71 % | 43 Mohm |
+| slow, 2.0 V | -40 C | 0.292 % | 0.294 % | 948 Mohm |
+| slow, 2.0 V | 125 C | 0.151 % | 0.152 % | 651 Mohm |
+| slow, 3.6 V | -40 C | 0.694 % | 0.699 % | 836 Mohm |
+| slow, 3.6 V | 125 C | 0.382 % | 0.384 % | 570 Mohm |
+| typical, 3.3 V | -40 C | 0.564 % | 0.568 % | 716 Mohm |
+| typical, 3.3 V | 125 C | 0.300 % | 0.301 % | 497 Mohm |
+| fast, 3.6 V | -40 C | 0.653 % | 0.656 % | 475 Mohm |
+| fast, 3.6 V | 125 C | 0.364 % | 0.365 % | 319 Mohm |
 
 `make mismatch` (`signoff sim signoff/nenlad.toml matching --corner typical --samples 200`, seeds 1 to 200) ran on 2026-12-25 on the extracted ladder and sinks in 19 minutes on 8 cores. The sigma of IOUT1 against IOUT4 is 0.54 % and that of IOUT2 against IOUT3 0.55 %, against 0.48 and 0.49 % from the 40 samples of `make test`. The worst samples lie at -1.26 to +1.95 % and -1.27 to +1.47 %. The outputs themselves move together. IOUT1 has a mean of 0.913 uA and a sigma of 28.6 nA (3.1 %) over the 200 samples, read from each sample's log, against 0.982 uA with no mismatch. No row binds either figure. The lower mean comes from the kit's mismatch library, which draws every rhigh segment about one sigma (6.2 %) high on average (doc/failures.rst, entry 18).
 
