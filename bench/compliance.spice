@@ -38,10 +38,10 @@ ES1 RS1 0 xdut.xsinks.nb1 0 1
 ES2 RS2 0 xdut.xsinks.nb2 0 1
 ES3 RS3 0 xdut.xsinks.nb3 0 1
 ES4 RS4 0 xdut.xsinks.nb4 0 1
-XR1 F RG RS1 RB1 sg13_hv_nmos w=14u l=7u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XR2 F RG RS2 RB2 sg13_hv_nmos w=14u l=7u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XR3 F RG RS3 RB3 sg13_hv_nmos w=14u l=7u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XR4 F RG RS4 RB4 sg13_hv_nmos w=14u l=7u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XR1 F RG RS1 RB1 sg13_hv_nmos w=20u l=5u ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XR2 F RG RS2 RB2 sg13_hv_nmos w=20u l=5u ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XR3 F RG RS3 RB3 sg13_hv_nmos w=20u l=5u ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XR4 F RG RS4 RB4 sg13_hv_nmos w=20u l=5u ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 VB1 RB1 RS1 0
 VB2 RB2 RS2 0
 VB3 RB3 RS3 0

@@ -551,7 +551,7 @@ the row fails (``signoff run signoff/nenlad.toml --only faults``,
 Each model sample draws every transistor unit and rhigh segment from the
 kit's Pelgrom coefficients, read from its mismatch libraries, and the drawn
 unit areas. A Sooch stack shares each threshold shift between its bottom
-and cascode parts by their L/W (0.8 and 0.2). The kit draws rhigh about a
+and cascode parts by their L/W (0.89 and 0.11). The kit draws rhigh about a
 mean of one sigma, and the model does the same. The table compares 1000
 model samples with the extracted core at typical and 3.3 V.
 

@@ -330,7 +330,7 @@ class Geometry:
     mirror_bottom: tuple = (30.0, 5.0)
     mirror_cascode: tuple = (60.0, 2.5)
     sink_bottom: tuple = (7.0, 14.0)
-    sink_cascode: tuple = (14.0, 7.0)
+    sink_cascode: tuple = (20.0, 5.0)
     sink_units: int = 2
 
 

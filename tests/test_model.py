@@ -137,8 +137,9 @@ def test_output_error_sigma_follows_pelgrom():
     matching = nm.Matching(0.007, 0.005, 0.0045, 0.004, 0.05)
     rng = np.random.default_rng(7)
     errors = []
+    geometry = nm.Geometry(sink_bottom=(7.0, 14.0), sink_cascode=(14.0, 7.0))
     for _ in range(1500):
-        sample = nm.mismatch_sample(macro, rng, matching)
+        sample = nm.mismatch_sample(macro, rng, matching, geometry)
         outputs = np.array([sample.sinks.output(k, 1e-6, 1.5) for k in range(4)])
         errors.append((outputs[0] - outputs[3]) / outputs.mean())
     # Stack shares 0.8 and 0.2, every unit 98 um2, two units a part
