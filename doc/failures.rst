@@ -274,3 +274,51 @@ reads about 6.2 % high, and the output, which follows 1/R^2, falls by about
 output of 0.901 uA at typical over 300 samples. The design is unchanged. The
 shift belongs to the kit's mismatch library, and the nominal corners do not
 carry it.
+
+19 Impact ionisation in the sink cascodes
+=========================================
+
+At 3.3 and 3.6 V the outputs moved 2.5 to 4.2 % as their node swept from
+0.6 V to VDD (compliance bench on the extracted core, typical, fast and slow
+at 3.6 V, 2026-12-25). The hv models carry impact ionisation. With the
+cascode bodies on VSS the holes left through the substrate and the drain
+kept the electrons, 26 to 56 nA an output at 3.6 V. Each stack's cascodes
+now sit in an isolated p-well with their bodies on their own source (NB),
+so that the holes return through the bottom units and the output is the
+bottom units' current. The worst shift is 0.69 % (slow, 3.6 V, -40 C).
+
+20 Bottom units out of saturation with the bodies on NB
+=======================================================
+
+With the bodies on NB and the first cascode units of 14 by 7 um (four times
+the bottom W/L), the sinks still moved 1.28 % at fast, 3.6 V and -40 C
+(block bench). Without body effect the cascodes' threshold fell, NB fell
+with it, and the bottom units sat at about 0.10 V of Vds, at the edge of
+saturation, so NB followed the drain. Cascode units of 20 by 5 um (eight
+times the bottom W/L, about the same gate area) hold the bottom units at
+0.12 V or more, and the worst block shift is 0.65 %. The bottom units remain
+closer to their saturation edge than before, so a cascode's threshold
+offset now reaches the output through the bottom units' output conductance.
+The 40-sample matching sigma rose from 0.48 to 0.60 % (IOUT1 against IOUT4)
+and from 0.49 to 0.71 % (IOUT2 against IOUT3) at typical, still under the
+1.5 % of the specification.
+
+21 Isolated wells tied to VDD
+=============================
+
+The plan tied the n-well rings and nBuLay of the isolated wells to VDD. The
+kit's dpwdnw diode gives the p-well to nBuLay junction about 0.97 fF/um2,
+about 0.6 pF for each well, which on VDD would couple the supply ripple into
+NB and from there to the output. A schematic AC trial with the kit's well
+diodes at the drawn areas read 117 %/V of output ripple at 1 MHz at typical
+with the wells on VDD, against 15.8 %/V with them on IREF and 20.8 %/V with
+the old bodies on VSS. On IREF the junction lies between each cascode's
+gate and source, which move together, and it is reverse biased by the
+cascode's VGS. The wells are tied to IREF. In that trial ngspice settled on
+false operating points (IREF at 8.5 V) until nodesets on IREF and NB were
+given.
+
+Magic extracts only about 30 fF of each well junction, and signoff takes no
+kit isolbox device in a schematic, so no run of the project carries the full
+junction capacitance or the nBuLay leakage (about 0.9 nA a well at 125 C in
+the kit's model, taken from IREF).
