@@ -123,6 +123,16 @@ def measure(time, vectors):
     return figures, notes
 
 
+def first_part(time, vectors, until):
+    """The samples up to until, so that later PD cycles of the run are left out."""
+    if time is None or until is None:
+        return time, vectors
+    if until <= time[0]:
+        raise EdgeError(f"--until {until:g} s ends before the run starts")
+    count = sum(1 for at in time if at <= until)
+    return time[:count], {name: trace[:count] for name, trace in vectors.items()}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m nenlad.pd_edges",
@@ -136,13 +146,17 @@ def main(argv=None):
                "having gone 90% of the way from its old level to its new one. An output that\n"
                "moves less than a quarter of VDD, or the wrong way, does not switch. Exit status 1\n"
                "on any missing file or node, any other number of PD crossings, an output that does\n"
-               "not switch or one that never reaches its level.",
+               "not switch or one that never reaches its level. With --until, only the samples up\n"
+               "to that time are read, so a run may go on with more PD cycles after the first.",
     )
     parser.add_argument("--raw", required=True, help="ASCII raw file of the block transient")
+    parser.add_argument("--until", type=float, metavar="SECONDS",
+                        help="read the run only up to this time")
     args = parser.parse_args(argv)
 
     try:
         time, vectors = read_raw(args.raw)
+        time, vectors = first_part(time, vectors, args.until)
         figures, notes = measure(time, vectors)
     except (EdgeError, StressError) as error:
         print(f"pd_edges: error: {error}", file=sys.stderr)

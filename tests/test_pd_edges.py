@@ -15,8 +15,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 EDGES = CASES / "pd_edges"
 
 
-def measure(capsys, raw):
-    code = pd_edges.main(["--raw", str(raw)])
+def measure(capsys, raw, *options):
+    code = pd_edges.main(["--raw", str(raw), *options])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
@@ -75,6 +75,37 @@ def test_worst_in_either_position(capsys, raw, sleep, wake, load, notes):
     assert found["load_gate_v"] == pytest.approx(load, abs=1e-9)
     for note in notes:
         assert note in out
+
+
+# The second cycle of edges_cycles.raw repeats the first 20 us later with PDN
+# settling at 2.0 V instead of 2.5 V, so reading it would change the figures.
+def test_until_reads_first_cycle(capsys):
+    code, out, _ = measure(capsys, EDGES / "edges_cycles.raw", "--until", "27e-6")
+    assert code == 0
+    assert figures(out) == figures(measure(capsys, EDGES / "edges.raw")[1])
+
+
+def test_whole_run_of_two_cycles_fails(capsys):
+    code, _, err = measure(capsys, EDGES / "edges_cycles.raw")
+    assert code == 1
+    assert "the run has 4 crossings" in err
+
+
+@pytest.mark.parametrize("until, message", [
+    ("5e-6", "the run has 0 crossings"),
+    ("-1e-6", "ends before the run starts"),
+])
+def test_until_too_early_fails(capsys, until, message):
+    code, out, err = measure(capsys, EDGES / "edges_cycles.raw", f"--until={until}")
+    assert code == 1
+    assert message in err
+    assert " = " not in out
+
+
+def test_until_garbled_fails(capsys):
+    with pytest.raises(SystemExit) as stop:
+        pd_edges.main(["--raw", str(EDGES / "edges_cycles.raw"), "--until", "late"])
+    assert stop.value.code == 2
 
 
 # ----------------------------------------------------------------------------
