@@ -6,12 +6,15 @@
 .include circuit/nenlad_pd.spice
 
 * Supply and PD
-* Each state is held for 1 ms before its levels are read. At -40 C the
-* diode-limited levels still creep after that, and the stress row judges them
-* at their DC operating point.
+* The first cycle has 100 ns edges and holds each state for 1 ms before its
+* levels are read; at -40 C the diode-limited levels still creep after that,
+* and the stress row judges them at their DC operating point. Two more cycles
+* follow with 1 us and 1 ms edges for the gate voltages during each edge.
 VSUP SUP 0 PWL(0 0 10u {vdd})
 RSUP SUP VDD 10
-VPDS PDS 0 PWL(0 0 1m 0 1.0001m {vdd} 2m {vdd} 2.0001m 0)
+VPDS PDS 0 PWL(0 0 1m 0 1.0001m {vdd} 2m {vdd} 2.0001m 0
++              2.5m 0 2.501m {vdd} 3.5m {vdd} 3.501m 0
++              4m 0 5m {vdd} 5.5m {vdd} 6.5m 0)
 RPD PDS PD 10k
 
 * Buffer
@@ -31,7 +34,9 @@ XCPDB PDB 0 cparasitic c=10f
 XCPDN PDN 0 cparasitic c=15f
 
 .save v(VDD) v(PD) v(PDB) v(PDG) v(PDN)
-.tran 100n 2.2m
++ v(xdut.BIAS_HIGH) v(xdut.BIAS_CASC) v(xdut.BIAS_LOW) v(xdut.PULLUP) v(xdut.PD_LOW) v(xdut.PDB_FOOT) v(xdut.PDB_CASC)
++ v(xdut.ENN_UP) v(xdut.ENN_HEAD) v(xdut.ENN) v(xdut.PDG_FOOT) v(xdut.PDG_CASC) v(xdut.PDN_UP) v(xdut.PDN_HEAD)
+.tran 1u 7m
 
 .control
 run
