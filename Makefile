@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 JOBS    ?= 2
 
-CELLS   := nenlad_ladder nenlad_sinks
+CELLS   := nenlad_ladder nenlad_sinks nenlad_pd
 MAGICRC := $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: function test pytest signoff sizing refine units decks plots layout layout-plots crossings mismatch noise-record \
