@@ -84,9 +84,10 @@ The macro is built from the blocks below, each one SPICE subcircuit.
        serves power-down.
      - drawn
    * - nenlad_pd
-     - Static CMOS buffer with long input devices. Its outputs swing from
-       one rail to a diode-limited level.
-     - schematic only
+     - Level-limited buffer. PD reaches its pull-ups through a clamped
+       rhigh line and its pull-downs through an NMOS pass, and its outputs
+       swing from one rail to a diode-limited level (section 5).
+     - drawn
    * - nenlad
      - Top level with the wire loads between blocks
      - not drawn
@@ -112,9 +113,15 @@ Pin              Direction  Description
 ===============  =========  ====================================================
 VDD              supply     2.0 to 3.6 V, unregulated
 VSS              supply     ground and substrate
-PD               input      power-down, active high, static, levels of VDD
+PD               input      power-down, active high, static, sources up to 1 uA when low
 IOUT1 to IOUT4   output     1 uA sinks, compliant from 0.6 V to VDD
 ===============  =========  ====================================================
+
+While PD is low, the PD buffer's clamp returns its current out of the PD
+pin: 0.48 uA at 3.3 V and 27 C and up to 0.99 uA at 3.6 V, fast and 125 C
+(operating points of nenlad_pd alone). The driver must sink it and hold PD
+below 0.5 V, so PD tied low must go to VSS through at most 300 kohm. With PD
+high the pin carries leakage only.
 
 3 Operating conditions
 ======================
@@ -134,9 +141,12 @@ Load per output    PMOS diode from VDD     sg13_hv, 4 um / 2 um, 100 fF wire
 =================  ======================  ==================================
 
 The load stands for the input of a typical next-stage bias mirror. PD must
-sit at a rail. The two input stages of nenlad_pd switch near 0.45 VDD and
-0.6 VDD by design, and PD ramped slowly between the rails draws up to
-23.7 uA (section 4.3).
+sit near a rail. On a slow ramp the PD buffer powers the macro down at a PD
+of 0.85 to 1.23 V and wakes it at 0.63 to 0.78 V, so PD below 0.5 V enables
+the macro and PD above 1.4 V powers it down (nenlad_pd alone with its loads,
+1 ms ramps at typical 3.3 V 27 C, slow 2.0 V at -40 and 125 C and fast
+3.6 V at -40 and 125 C). Between the rails the macro draws no more than
+while enabled (section 4.3).
 
 Over the supply and temperature range, M1 to M5, the PMOS output cascode and
 the sink cascodes keep at least 0.075 V of Vds above Vdsat, against the
@@ -158,11 +168,11 @@ fast       ff       bcs       3.6 V   125 C
 =========  =======  ========  ======  ===========
 
 Every figure names its run in the last column of its table. The runs are
-listed below, all of 2026-12-25. In the extracted core the ladder and the
-sinks are simulated from their extracted layouts (Magic, capacitance only)
-and the mirror and PD buffer from their schematics with estimated wire
-loads. signoff prints such a run as "on the schematic" because two blocks
-stay schematic.
+listed below, all of 2026-12-25. In the extracted core the ladder, the
+sinks and the PD buffer are simulated from their extracted layouts (Magic,
+capacitance only) and the mirror from its schematic, with estimated wire
+loads between the blocks. signoff prints such a run as "on the schematic"
+because one block stays schematic.
 
 .. list-table::
    :header-rows: 1
@@ -175,16 +185,12 @@ stay schematic.
      - ``make test``, configuration ``signoff/nenlad.toml``
      - extracted core
    * - B
-     - ``make test``, configurations ``signoff/nenlad_ladder.toml`` and
-       ``signoff/nenlad_sinks.toml``
-     - extracted ladder or sinks, alone on its block testbench
+     - ``make test``, configurations ``signoff/nenlad_ladder.toml``,
+       ``signoff/nenlad_sinks.toml`` and ``signoff/nenlad_pd.toml``
+     - extracted ladder, sinks or PD buffer, alone on its block testbench
    * - C
      - ``make test``, configuration ``signoff/nenlad_schematic.toml``
      - schematic
-   * - D
-     - ``signoff sim signoff/nenlad.toml compliance --corner NAME --at
-       temp=-40,125``, also with ``--schematic``
-     - extracted core and schematic
    * - E
      - ``make mismatch``, 200 samples at typical, seeds 1 to 200
      - extracted core
@@ -212,6 +218,16 @@ stay schematic.
      - ``make noise-record``, the block ``.noise`` runs and the macro's
        ``.noise`` at each corner
      - model and extracted core
+   * - L
+     - ``signoff sim signoff/nenlad.toml stress --corner fast``
+     - extracted core
+   * - M
+     - ``signoff sim signoff/nenlad.toml block_pd --corner fast``
+     - PD buffer schematic with its loads
+   * - N
+     - ``signoff sim signoff/nenlad.toml compliance --corner NAME`` at each
+       corner, sinks with isolated wells
+     - extracted core
 
 A limit set by the specification is marked "spec". The sign-off limits file
 adds the output at every corner ("sign-off"), and the design review adds the
@@ -279,36 +295,31 @@ outputs take 10.4 uA.
 4.4 Compliance and output resistance
 ------------------------------------
 
-The specification binds compliance at the slow corner and 2.0 V. The table
-gives that row, the shift of each output as its node is swept from 0.6 V to
-VDD.
+Each output cascode sits in an isolated p-well with its body on its own
+source, so the holes of impact ionisation return through the bottom device
+and the output stays the bottom device's current up to 3.6 V. The table
+gives the shift of each output as its node is swept from 0.6 V to the
+corner's supply, and at the slow corner also to 3.6 V. The specification
+binds the slow corner at 2.0 V, and the project row compliance_all_supplies
+binds every line of the table at 1 %.
 
-==========================================  =====  =====  ========  ============  ============  ====
-Parameter                                   Min    Max    Set by    Slow, -40 C   Slow, 125 C   Run
-==========================================  =====  =====  ========  ============  ============  ====
-Output shift, 0.6 V to VDD (%)                     1      spec      0.641         0.386         A
-==========================================  =====  =====  ========  ============  ============  ====
+===============  ===========  ==========  ==========  ========  ====
+Corner, VDD      Temperature  Shift (%)   Max (%)     Set by    Run
+===============  ===========  ==========  ==========  ========  ====
+slow, 2.0 V      -40 C        0.292       1           spec      N
+slow, 2.0 V      125 C        0.151       1           spec      N
+slow, 3.6 V      -40 C        0.694       1           project   N
+slow, 3.6 V      125 C        0.382       1           project   N
+typical, 3.3 V   -40 C        0.564       1           project   N
+typical, 3.3 V   125 C        0.300       1           project   N
+fast, 3.6 V      -40 C        0.653       1           project   N
+fast, 3.6 V      125 C        0.364       1           project   N
+===============  ===========  ==========  ==========  ========  ====
 
-The next table gives the same shift at the supply of each corner and both
-ends of the temperature range, with the output resistance that it implies
-(the swept voltage divided by the current change, which is the shift times
-the mean output). No limit applies
-at 3.3 and 3.6 V.
-
-===============  ===========  ================  ================  ==================  ====
-Corner, VDD      Temperature  Shift, extracted  Shift, schematic  Output resistance   Run
-===============  ===========  ================  ================  ==================  ====
-slow, 2.0 V      -40 C        0.641 %           0.640 %           431 Mohm            D
-slow, 2.0 V      125 C        0.386 %           0.386 %           255 Mohm            D
-typical, 3.3 V   -40 C        2.54 %            2.54 %            158 Mohm            D
-typical, 3.3 V   125 C        1.69 %            1.69 %            88 Mohm             D
-fast, 3.6 V      -40 C        3.96 %            3.96 %            78 Mohm             D
-fast, 3.6 V      125 C        2.71 %            2.71 %            43 Mohm             D
-===============  ===========  ================  ================  ==================  ====
-
-The extracted sinks alone on their block testbench shift at most 0.63 % at
-2.0 V at all three corners and both temperature ends (run B, project limit of
-1 %). At the crossings of run G the shift at 3.6 V reaches 4.25 %.
+A replica of each output's two cascode units, biased as the output at
+3.6 V, carries 26 to 56 nA of impact-ionisation body current at the slow
+and fast corners (run N). With the bodies on VSS that current would add to
+the output, as it did before the wells (4.2 % at slow, 3.6 V).
 
 4.5 Matching
 ------------
@@ -403,53 +414,64 @@ With the passives crossed against the MOS (run G, schematic) the output at
 3.3 V and 27 C spans 0.718 uA (ff MOS with wcs passives) to 1.464 uA (ss MOS
 with bcs passives). The second lies above the stretch window.
 
-5 Gate stress of the PD input stage
-===================================
+5 Gate stress
+=============
 
-The kit allows 3.3 V from gate to source on sg13_hv devices, which VDD
-exceeds above 3.3 V. The PD buffer therefore drives MPD and the pull-up and
-pull-down switches with diode-limited levels. Only its input stage (XMINPA,
-XMINPB, XMINNA and XMINNB in nenlad_pd) has its gates on the PD pin, so it
-sees the full pin swing.
+The rating used is the one of the SG13G2 process specification (sections
+2.4 and 2.5): at most 3.3 V from gate to source at 27 C for the thick-oxide
+NMOS and PMOS of gate length 0.5 um and more. The kit's model cards carry a
+lower 3.0 V (VGS_MAX and VDS_MAX) behind their SWSOA switch, which no run of
+the project enables. Every device of the macro has a gate length of 0.5 um
+or more.
 
-The table gives the largest gate voltage at VDD = 3.6 V. Gate-source voltage
-is counted always and gate-drain voltage while the device conducts. Both PD
-states are judged at their DC operating points. Run F covers the input stage
-at the fast corner and -40 C only.
+Above 3.3 V of supply no gate may see the full rail, so the PD buffer has no
+gate on the PD pin. The pin reaches the enabled-state pull-ups through a
+2 Mohm rhigh line onto PULLUP, which a clamp of two PMOS diodes holds about
+2 V below VDD while PD is low, and the power-down pull-downs through an NMOS
+pass whose gate sits one PMOS diode below VDD. At 2.0 V the clamp is off and
+PULLUP follows PD to VSS, so the slow corner keeps its full drive. Each
+output swings from one rail to a level that a diode or a cascode limits:
+PDG from VDD down to about 1 V and PDN from VSS up to about 2.9 V at 3.6 V,
+which are the gate levels of the ladder's supply switch MPD and of the two
+pull-downs.
+
+The table gives the largest gate voltage at VDD = 3.6 V. The stress row
+counts gate-source voltage always and gate-drain voltage while the device
+conducts, and judges both PD states at their DC operating points with no
+device excluded. The edge row counts both pairs of every device of the PD
+buffer and its loads during PD edges of 1 us and 1 ms and the 100 us after
+each.
 
 ==========================================  =====  =====  ========  =======  =======  =======  ====
-Devices                                     Min    Max    Set by    Typical  Slow     Fast     Run
+Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
 ==========================================  =====  =====  ========  =======  =======  =======  ====
-Outside the input stage, -40 C (V)                 3.3    project   3.00     2.93     3.04     A
-Outside the input stage, 125 C (V)                 3.3    project   2.97     2.96     2.99     A
-Input stage PMOS, PD low, -40 C (V)                                                   3.60     F
-Input stage NMOS, PD high, -40 C (V)                                                  3.60     F
+Every device, both PD states, -40 C (V)            3.3    project   2.92     2.90     2.96     L
+Every device, both PD states, 125 C (V)            3.3    project   3.09     3.06     3.12     L
+PD buffer through PD edges, -40 C (V)              3.3    project   2.92     2.90     2.95     M
+PD buffer through PD edges, 125 C (V)              3.3    project   3.09     3.06     3.12     M
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 
-The worst device outside the input stage is the TOP pull-down, whose gate
-sits on PDN in power-down. A planted copy whose pull-downs take the raw PD
-pin reads 3.60 V and fails the stress row (run A). The input-stage rows come
-from the stress measure (``python3 -m nenlad.stress``) run again on the
-operating points of run F, with only the other device type of the input
-stage excluded.
-
-With VDD above 3.3 V the two PMOS inputs exceed the kit's maximum while the
-macro is enabled, and the two NMOS inputs while it is powered down, by up to
-0.3 V for as long as the state lasts. Their lifetime under that stress has
-not been assessed. Where the kit's maximum must hold on every device, VDD
-must stay at or below 3.3 V.
+The worst device is the cascode XMNC of the PDB stage in power-down, its
+gate on BIAS_HIGH. Counted over every pair of every device, the PD buffer
+alone stays within 3.12 V in both states at the three corners, -40, 27 and
+125 C (operating points of the block at 2.0 and 3.6 V). The same count over
+the whole macro reads 3.60 V in power-down, on the gate-drain pairs of
+devices that are off: the ladder's peak devices hold their gates at VSS
+while the mirror's pull-up takes their drains to VDD. That case lies outside
+the rows and stays open (section 8).
 
 6 Area
 ======
 
-The ladder and the sinks are drawn. Both pass the kit's DRC with no error
-and match their schematics in LVS, and their areas are the figures
-``CELL.area_um2`` that signoff reports in run B. The mirror and the PD buffer
-are not drawn, so their area is estimated. The device area of a netlist is
-the sum over all MOS of W times L plus its source and drain areas (``as``
-and ``ad``), with rhigh segments counted at W times L. The estimate is the
-device area times a spacing factor of 2.3, the ratio of drawn to device area
-of the sinks (4,810 over 2,106 um2). The ladder gives 1.97 by the same rule.
+The ladder, the sinks and the PD buffer are drawn. Each passes the kit's DRC
+with no error and matches its schematic in LVS, and its area is the figure
+``CELL.area_um2`` that signoff reports in run B. The mirror is not drawn, so
+its area is estimated. The device area of a netlist is the sum over all MOS
+of W times L plus its source and drain areas (``as`` and ``ad``), with rhigh
+segments counted at W times L. The estimate is the device area times a
+spacing factor of 2.3, the ratio of drawn to device area of the sinks as
+first drawn, before their isolated wells (4,810 over 2,106 um2). The ladder
+gives 1.97 by the same rule and the sinks with their wells 3.38.
 
 The table gives the area of each block and the total.
 
@@ -457,16 +479,16 @@ The table gives the area of each block and the total.
 Block            Device area (um2)  Spacing factor  Area (um2)     Source
 ===============  =================  ==============  =============  ================
 nenlad_ladder    12,776                             25,192         drawn, run B
-nenlad_sinks     2,106                              4,810          drawn, run B
+nenlad_sinks     2,166                              7,329          drawn, run B
+nenlad_pd        555                                7,457          drawn, run B
 nenlad_mirror    689                2.3             1,585          estimate
-nenlad_pd        63                 2.3             145            estimate
-Total                                               31,732         0.032 mm2
+Total                                               41,563         0.042 mm2
 ===============  =================  ==============  =============  ================
 
-The PD buffer estimate is the least certain, because its sixteen devices are
-small and their spacing, not their area, sets its size. The total leaves out
-the top-level wiring between the blocks. The two drawn blocks are shown
-below.
+The PD buffer takes 13 times its device area. Its rows are as long as the
+150 um segments of the pull-up line and the 50 to 100 um bias devices, and
+the switching devices fill only their east ends. The total leaves out the
+top-level wiring between the blocks. The drawn blocks are shown below.
 
 .. figure:: nenlad_ladder.png
 
@@ -475,6 +497,10 @@ below.
 .. figure:: nenlad_sinks.png
 
    nenlad_sinks as drawn (``make layout-plots``, 2026-12-25).
+
+.. figure:: nenlad_pd.png
+
+   nenlad_pd as drawn (``make layout-plots``, 2026-12-25).
 
 7 Error and noise model
 =======================
@@ -650,9 +676,10 @@ The items below are not built, not run or not explained.
 
    * - Item
      - State
-   * - Mirror and PD buffer layout
-     - Not drawn. Their wire loads and area are estimates, and the
-       saturation margins are judged on the schematic.
+   * - Mirror layout and top cell
+     - Not drawn. The mirror's wire loads and area and the top-level wire
+       loads are estimates, and the mirror's saturation margins are judged
+       on the schematic.
    * - Process corners sf and fs
      - Not run. Only tt, ss and ff and the crossings of run G were
        simulated.
@@ -661,17 +688,16 @@ The items below are not built, not run or not explained.
        a strong-inversion rule, and the output-to-output sigma reads 5 to
        20 % above the extracted runs. The noise cascade leaves out the PD
        buffer.
-   * - Gate stress during PD edges
-     - Not run. Stress is judged at the DC operating point of each PD
-       state, with no transient across the edges.
-   * - PD input stage above 3.3 V
-     - Up to 3.6 V from gate to source, beyond the kit's maximum (section
-       5). Lifetime not assessed.
-   * - Compliance at 3.3 and 3.6 V
-     - Up to 3.96 % at the corners and 4.25 % at the crossings. No row
-       binds it.
+   * - Gate-drain voltage of off devices
+     - Up to 3.60 V in power-down at 3.6 V, on the ladder's peak devices
+       (gate at VSS, drain pulled to VDD by the mirror's pull-up). The
+       stress row counts gate-drain voltage only while a device conducts
+       (section 5).
+   * - Supply rejection
+     - The output moves 49 %/V of supply ripple at 100 kHz at typical. No
+       row binds it yet.
    * - Supply current at the fast corner
-     - 22.1 uA at 3.6 V and 125 C. The specification sets its 20 uA limit
+     - 23.1 uA at 3.6 V and 125 C. The specification sets its 20 uA limit
        at typical only.
    * - Output mean under mismatch
      - 0.913 uA over 200 samples against 0.982 uA without mismatch, from

@@ -224,3 +224,96 @@ stage. Figures name the run that made them.
      - compliance bench with ``--at temp=-40,125`` at typical and fast, and
        the compliance row at slow
      - Reported in the README, section 3.
+
+5 Review of the drawn core, the model and the datasheet
+=======================================================
+
+The drawn core, the model and the datasheet were read as netlists, layout
+scripts and benches, run at the corners and held against the kit's own
+ratings. The table gives the six findings with the repair made so far.
+Figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 15
+     - The four PD input devices took the PD pin rail to rail, so at 3.6 V
+       each held 3.6 V gate-source in one PD state, above the 3.3 V that
+       the process specification gives for thick-oxide devices, and the
+       stress row left them out by name.
+     - high
+     - No gate of nenlad_pd sits on the pin. PD reaches the pull-ups
+       through a 2 Mohm rhigh line clamped about 2 V below VDD and the
+       pull-downs through an NMOS pass whose gate sits a diode below VDD.
+       Long pull-ups limit the ratioed first stage's current, and every
+       device has L of 0.5 um or more. Three earlier input stages and the
+       failures met on this one are in doc/failures.rst, entries 22 to 29.
+     - stress bench at every corner, 3.6 V, -40 and 125 C, both PD states,
+       no device excluded; block_pd with PD edges of 1 us and 1 ms (row
+       pd_edge_stress); pd_sweep, power_down, function
+     - Fixed. ``make test`` reads at most 3.12 V in the stress and
+       pd_edge_stress rows (fast, 125 C, XMNC in power-down) and 23.9 uA
+       in pd_sweep at fast.
+   * - 16
+     - Above 2.0 V the outputs moved 2.5 to 4 % from 0.6 V to VDD, from
+       impact ionisation in the sink cascodes whose body current left
+       through the substrate.
+     - medium
+     - Each stack's cascode units sit in an isolated p-well on nBuLay with
+       their bodies on their own source (NB0 to NB4), and the n-well walls
+       and nBuLay on IREF. The cascode units grew to 20 um by 5 um
+       (doc/failures.rst, entries 19 to 21).
+     - project rows compliance_all_supplies and
+       compliance_all_supplies_slow_high on the extracted sinks, and the
+       stretch row cascode_body_current from a replica at each output's
+       bias
+     - Fixed. ``signoff sim signoff/nenlad.toml compliance --corner NAME``
+       reads at most 0.694 % (slow, 3.6 V, -40 C), with 26 to 56 nA of body
+       current an output at 3.6 V.
+   * - 17
+     - The kit's resistor mismatch library draws each rhigh segment with a
+       mean of one sigma, so the mean output of a mismatch run lies below
+       the nominal one.
+     - low
+     - The datasheet states the offset as the kit's, with the model's
+       zero-mean figure beside it.
+     - ``make model-mismatch``
+     - Reported in the datasheet, section 4.5.
+   * - 18
+     - Only the ladder and the sinks were drawn.
+     - medium
+     - The sinks are redrawn with their isolated wells, and the PD buffer is
+       drawn (layout/nenlad_pd.tcl). The mirror and the top cell follow in
+       later stages.
+     - ``signoff run signoff/nenlad_sinks.toml`` and
+       ``signoff/nenlad_pd.toml``, DRC and LVS of each
+     - Fixed for the sinks and the PD buffer. Open for the mirror and the
+       top cell.
+   * - 19
+     - CI took 14 minutes on a clean clone and grows with every drawn
+       block.
+     - low
+     - Longer time steps where no figure needs the short ones: 1 us in the
+       function, tempco, start-up, noise, matching and stress benches, and
+       5 us in the line-regulation, ladder-drain, compliance, PD-sweep and
+       block-ladder benches. The figures are unchanged within their
+       printed digits, and the slow corner's function bench fell from 130
+       to 33 s.
+     - per-check times from report.json of each CI run
+     - Fixed for this stage.
+   * - 20
+     - Supply rejection fails above about 10 kHz (49 %/V at 100 kHz at
+       typical), because the mirror copies the capacitive current of the
+       ISUM node to the sink gate line.
+     - medium
+     - A cascode on the peak drains, a low-pass in the sink gate line, or
+       both, in the next stage
+     - a supply-rejection bench and row to 1 MHz
+     - Open.

@@ -322,3 +322,103 @@ Magic extracts only about 30 fF of each well junction, and signoff takes no
 kit isolbox device in a schematic, so no run of the project carries the full
 junction capacitance or the nBuLay leakage (about 0.9 nA a well at 125 C in
 the kit's model, taken from IREF).
+
+22 PD input stage on diode-limited rails
+========================================
+
+The input inverter and the level shifters ran between two rails, VH one long
+PMOS diode below VDD and VL one long NMOS diode above VSS, each held open by
+a four-diode bleeder of a few nanoamps. Operating-point trials of the block
+at the three corners, -40, 27 and 125 C and 3.6 V gave 3.18 V at most on any
+gate, 14 nA of supply and the right levels in both PD states. At 2.0 V the
+rails stay about one threshold from the supply, about half of it at the slow
+corner, and creep at femtoamps after that, so the function bench at slow
+(2.0 V, -40 C, `signoff sim`) read 1.4 pA from each output. The design was
+dropped.
+
+23 PD input stage on clamped rails with cross-coupled feeds
+===========================================================
+
+VH was clamped by three NMOS diodes and fed by a PMOS whose gate sat on VL,
+and VL the same way mirrored, so that each rail follows its supply at 2.0 V
+and clamps near three thresholds at 3.6 V. The levels were right at every
+corner, but the feeds take the rail's full overdrive, and the block drew 0.1
+to 2 uA at 3.6 V with 40 um feeds and 110 to 170 nA with four 100 um feeds in
+series, against the 100 nA of power_down. The loop also has a state with no
+current, which needed start-up diodes, and at -40 C the operating point
+settled there. The design was dropped.
+
+24 PD input stage with the VH feed switched by PDG
+==================================================
+
+The enabled state can afford microamps, so the VH feed was gated by PDG and
+strong only when enabled, while a nanoamp bleeder held VL in power-down. The
+loop from PDG through VH back to PDG has a second stable state with PD low,
+VH near VSS and PDG at VDD, and the block's operating points landed in it at
+several corners. The design was dropped.
+
+The three trials share one cause. At slow, 2.0 V and -40 C a thick-oxide
+threshold with body effect is 0.9 to 1.1 V, about half the supply, while at
+fast and 125 C it is about 0.45 V. A level limited by a diode drop or passed
+through a pass device loses half of its drive at 2.0 V. The buffer that
+followed keeps a full swing at 2.0 V by feeding its pull-ups from the pin
+through a resistor, which a clamp holds near VDD only at the higher supplies.
+
+25 Pull-up line of short rhigh segments
+=======================================
+
+The resistor from PD to PULLUP was first 25 rhigh segments of 30 um. ngspice
+stopped on "timestep too small" in the block bench at the PD edges, while an
+ideal resistor of the same value ran. Five segments of 150 um (about 2 Mohm)
+run at every corner.
+
+26 Clamp with a floating middle node
+====================================
+
+The clamp was first two PMOS diodes in series of its own. Its middle node
+carries only the clamp current, which is zero with PD high, and ngspice found
+no DC solution for the block at -40 C. The upper diode is now the bias
+stack's XMBH, so the node is BIAS_HIGH and always carries the stack current.
+
+27 PD_LOW creeping up in power-down
+===================================
+
+With PD high the pass XMNP charges PD_LOW until it turns off, and at -40 C its
+subthreshold current kept PD_LOW rising towards PD for milliseconds, which
+would put 3.6 V on the gates of XMNB and XMNE. The off device XMNL, a hundred
+times longer than the pass, leaks PD_LOW down and holds it below BIAS_HIGH.
+
+28 Leak gate on a femtoamp level
+================================
+
+XMNL first had its gate on BIAS_LOW, one diode of the bias stack above VSS.
+At slow, 2.0 V and -40 C the stack runs at femtoamps, ngspice's gmin and
+source stepping both failed on the macro, and its fallback settled the core
+in a false state: the noise bench at slow read 4.4 nA from IOUT1 at the
+operating point against 506 nA after the transient (noise_operating_point
+99 %). With XMNL's gate on VSS the operating point converged directly and
+agreed with the transient to 0.008 %. After the changes of entry 29 the same
+operating point again needed about 200 Newton iterations, against ngspice's
+default limit of 100, and fell into the same false state. The noise bench
+raises the limit to 300 (``.option itl1=300``), which converges directly to
+within 0.008 % of the transient.
+
+29 Crowbar current of the ratioed first stage
+=============================================
+
+PULLUP stays at the clamp until PD rises past it, so each first-stage pull-up
+is on while the pull-downs on PD_LOW turn on, and the stage is ratioed over
+most of the PD range. With 1u/0.5u pull-ups, 0.3u/2u pull-downs and 4 um
+output devices, pd_sweep at fast read 87 uA against 30 uA: about 33 uA of
+crowbar at PD near 2.2 V and a spike when the output stage slewed MPD's gate.
+A pair of long feedback devices had been added to the same stage to stop PDG
+and PDN toggling every microsecond during a 1 ms PD ramp near 2.3 V.
+
+The pull-ups were made long (1u/10u on PDB, 0.5u/20u on ENN) so that the
+crowbar stays near 2 uA, ENN was given the stronger pull-down so that it
+switches below PDB on either edge and the output stage turns one half off
+before the other on, and the output devices were made 1u/2u. The feedback
+pair then held ENN low after a wake-up at fast and -40 C and was removed.
+With both changes the buffer alone switched cleanly through 1 ms ramps at
+five corner and temperature pairs with at most 3.6 uA, and pd_sweep at fast
+read 23.9 uA, the macro's enabled current.

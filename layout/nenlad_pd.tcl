@@ -22,24 +22,22 @@ set devices {
     XMCL    p     1     1      PULLUP       PULLUP       BIAS_HIGH
     XMNP    n     0.3   1      PD_LOW       BIAS_HIGH    PD
     XMNL    n     0.3   100    PD_LOW       VSS          VSS
-    XMPB    p     1     0.5    PDB          PULLUP       VDD
+    XMPB    p     1     10     PDB          PULLUP       VDD
     XMDA    p     4     0.5    PDB_FOOT     PDB_FOOT     PDB
     XMNC    n     1     0.6    PDB_FOOT     BIAS_HIGH    PDB_CASC
-    XMNB    n     0.3   2      PDB_CASC     PD_LOW       VSS
-    XMPE    p     1     0.5    ENN_UP       PULLUP       VDD
+    XMNB    n     0.3   4      PDB_CASC     PD_LOW       VSS
+    XMPE    p     0.5   20     ENN_UP       PULLUP       VDD
     XMPEC   p     1     0.5    ENN_HEAD     BIAS_CASC    ENN_UP
     XMDB    n     2     0.6    ENN_HEAD     ENN_HEAD     ENN
-    XMNE    n     0.3   2      ENN          PD_LOW       VSS
-    XMHB    p     0.3   10     PDB          PDG          VDD
-    XMHE    n     0.3   10     ENN          PDN          VSS
-    XMPC1   p     4     0.5    PDG          PDB          VDD
+    XMNE    n     0.3   1      ENN          PD_LOW       VSS
+    XMPC1   p     1     2      PDG          PDB          VDD
     XMDC    p     8     0.5    PDG_FOOT     PDG_FOOT     PDG
-    XMNCC   n     4     0.6    PDG_FOOT     BIAS_HIGH    PDG_CASC
-    XMNC1   n     4     0.6    PDG_CASC     ENN          VSS
-    XMPC2   p     4     0.5    PDN_UP       PDB          VDD
-    XMPCC   p     4     0.5    PDN_HEAD     BIAS_CASC    PDN_UP
+    XMNCC   n     1     0.6    PDG_FOOT     BIAS_HIGH    PDG_CASC
+    XMNC1   n     1     2      PDG_CASC     ENN          VSS
+    XMPC2   p     1     2      PDN_UP       PDB          VDD
+    XMPCC   p     1     0.5    PDN_HEAD     BIAS_CASC    PDN_UP
     XMDD    n     4     0.6    PDN_HEAD     PDN_HEAD     PDN
-    XMNC2   n     4     0.6    PDN          ENN          VSS
+    XMNC2   n     1     2      PDN          ENN          VSS
 }
 
 # Pull-up line, five segments in series from PD
@@ -54,9 +52,9 @@ set res_nodes {PD RPU_1 RPU_2 RPU_3 RPU_4 PULLUP}
 # Rows west to east, each ending at row_end. A device whose drain is on its
 # west side is marked d. The lower NMOS row faces its gates up, the other two
 # rows face them down. The long devices sit west, the switching devices east.
-set row_n1 {XMNL s XMNP d XMNB s XMNC s XMNE s XMHE d}
+set row_n1 {XMNL s XMNP d XMNB s XMNC s XMNE s}
 set row_n2 {XCBL s XMBL s XMB3 s XMDB s XMNC1 s XMNCC s XMNC2 s XMDD s}
-set row_p  {XMB2 d XMBH d XMCL s XCBH s XMPB s XMDA s XMHB s XMPC1 s XMDC s
+set row_p  {XMB2 d XMBH d XMCL s XCBH s XMPB s XMDA s XMPC1 s XMDC s
             XMPE s XMPEC s XMPC2 s XMPCC s}
 
 # Gate contacts of long devices tapped near one end
@@ -65,10 +63,10 @@ set gate_tap {XMB2 east XMB3 east XMBL west}
 # Metal2 tracks of each channel, south to north
 set tracks {
     n1_sd  {PD PD_LOW PDB_FOOT ENN}
-    n1_g   {BIAS_HIGH PDN PD_LOW}
+    n1_g   {BIAS_HIGH PD_LOW}
     n2_g   {BIAS_LOW BIAS_CASC BIAS_HIGH ENN}
     n2_sd  {ENN ENN_HEAD PDG_FOOT PDN_HEAD PDN}
-    p_g    {BIAS_CASC BIAS_HIGH PDG PDB_FOOT PDB PDG_FOOT PULLUP}
+    p_g    {BIAS_CASC BIAS_HIGH PDB_FOOT PDB PDG_FOOT PULLUP}
     p_sd   {BIAS_HIGH PDB PDG ENN_HEAD PDN_HEAD}
 }
 
@@ -78,13 +76,11 @@ set drop_plan {
     PD_LOW      49.6  {n1_sd n1_g}
     PD          51.0  {n1_sd}
     PDB_FOOT    52.6  {n1_sd p_g}
-    PDG         55.0  {p_g p_sd}
     PDB         57.8  {p_g p_sd}
     BIAS_CASC   58.9  {n2_g p_g}
     ENN         63.0  {n1_sd n2_g n2_sd}
     ENN_HEAD    65.0  {n2_sd p_sd}
     PDG_FOOT    66.0  {n2_sd p_g}
-    PDN         69.6  {n1_g n2_sd}
     PDN_HEAD    74.6  {n2_sd p_sd}
     PULLUP      76.2  {p_g}
 }

@@ -1,6 +1,6 @@
 # NENLAD
 
-NENLAD is an untrimmed bias-current macro for industrial sensor-interface chips on IHP SG13G2. It sinks four currents of 1 uA from an unregulated 2.0 to 3.6 V rail over -40 to 125 C, and draws 9.4 uA at 3.3 V with its four outputs included. A static pin powers it down. The input branch, ladder and sinks are drawn in Magic from the kit's generators and signed off on their extracted netlists.
+NENLAD is an untrimmed bias-current macro for industrial sensor-interface chips on IHP SG13G2. It sinks four currents of 1 uA from an unregulated 2.0 to 3.6 V rail over -40 to 125 C, and draws 9.4 uA at 3.3 V with its four outputs included. A static pin powers it down. The input branch and ladder, the sinks and the PD buffer are drawn in Magic from the kit's generators and signed off on their extracted netlists.
 
 The reference is a four-peak Nagata current mirror. One input branch, an rhigh resistor Rin from VDD into the sg13_hv NMOS M1, carries Iin through a series rhigh ladder. Four sg13_hv NMOS (M2 to M5) take their gates from the cumulative taps of the ladder, so each gives a Nagata curve that peaks at its own input current. The peaks sit in steps of 2.45 to 3.08 with unequal heights, and their sum ISUM stays flat while supply, process and temperature move Iin against them. A cascoded PMOS mirror copies ISUM to IREF, and four cascoded NMOS sinks copy IREF to the outputs. The output follows 1/(R^2 K) like a constant-gm bias, so it is not held over temperature or process.
 
@@ -40,12 +40,12 @@ The blocks are listed below, one SPICE subcircuit each in `circuit/`.
 | nenlad_ladder | MPD, Rin (153 rhigh segments, 738 kohm), M1 (14 units), R1 to R4 (2, 2, 4 and 7 segments), M2 to M5 (2, 4, 4 and 28 units), TOP pull-down; drawn |
 | nenlad_mirror | Sooch-stacked sg13_hv PMOS mirror, 1:1, gate pull-up |
 | nenlad_sinks | Sooch-stacked reference and four sinks, each stack two bottom units of 7/14 um and two cascode units of 20/5 um in an isolated p-well, gate pull-down; drawn |
-| nenlad_pd | static CMOS buffer with long input devices, whose outputs swing from one rail to a diode-limited level |
+| nenlad_pd | level-limited buffer: PD reaches the pull-ups through a clamped rhigh line and the pull-downs through an NMOS pass, and the outputs swing from one rail to a diode-limited level; drawn |
 | nenlad | top level, wire loads between blocks |
 
 Every transistor unit of the ladder is 7.912 um by 30 um and every rhigh segment 0.5 um by 1.39 um, each a separate instance in the schematic, so schematic and extracted runs differ by wiring alone and each unit has its own mismatch draw. The unit counts come from `tools/refine_ladder.py --units`, which writes `nenlad/ladder.toml`, and `tools/ladder_netlist.py` types out `circuit/nenlad_ladder.spice` from it.
 
-Both mirrors use a Sooch stack: the cascode and the bottom device share the gate, so the cascode drop tracks Vdsat at every corner with no bias branch and no I*R drop. The sink cascodes of each stack sit in an isolated p-well with their bodies on their sources. The hv models carry impact ionisation, and with the bodies on VSS its hole current would leave through the substrate while the drain keeps the electrons, so that the outputs would rise by up to 4 % over their voltage range. The n-well rings and nBuLay of the wells are tied to IREF, so that the well junctions lie between the cascodes' gates and sources and do not couple the supply into the outputs. The PD buffer keeps every switch within the kit's 3.3 V gate-source maximum at 3.6 V. Only its input stage, whose gates sit on the PD pin, sees the full pin swing, and the pin's own stress is stated here for that reason. Its input devices are long, so that a PD level between the rails draws at most 24 uA of supply in all.
+Both mirrors use a Sooch stack: the cascode and the bottom device share the gate, so the cascode drop tracks Vdsat at every corner with no bias branch and no I*R drop. The sink cascodes of each stack sit in an isolated p-well with their bodies on their sources. The hv models carry impact ionisation, and with the bodies on VSS its hole current would leave through the substrate while the drain keeps the electrons, so that the outputs would rise by up to 4 % over their voltage range. The n-well rings and nBuLay of the wells are tied to IREF, so that the well junctions lie between the cascodes' gates and sources and do not couple the supply into the outputs. No gate of the PD buffer sits on the PD pin, so every gate of the macro stays within the 3.3 V gate-source maximum of the process specification at 3.6 V. The pin reaches the buffer's pull-ups through a 2 Mohm rhigh line, which two PMOS diodes clamp about 2 V below VDD while PD is low, and its pull-downs through an NMOS pass whose gate sits a diode below VDD. At 2.0 V the clamp is off, so the slow corner keeps its full drive. The clamp current, up to 1 uA at 3.6 V, flows out of the PD pin while PD is low. The first stage is ratioed while PD crosses between the rails, and its long pull-ups hold that current to a few microamps.
 
 ## 2 Pins
 
@@ -55,7 +55,7 @@ The macro has seven pins.
 |---|---|---|
 | VDD | supply | 2.0 to 3.6 V, unregulated |
 | VSS | supply | ground and substrate |
-| PD | input | power down, active high, CMOS levels of VDD, static; its input stage sees the full pin voltage |
+| PD | input | power down, active high, static; below 0.5 V enables and above 1.4 V powers down; sources up to 1 uA while low, so a tie to VSS must be 300 kohm or less |
 | IOUT1 to IOUT4 | output | 1 uA sinks, compliant from 0.6 V to VDD |
 
 ## 3 Results
