@@ -9,8 +9,22 @@ JOBS    ?= 2
 CELLS   := nenlad_ladder nenlad_sinks nenlad_pd
 MAGICRC := $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: function test pytest signoff sizing refine units decks plots layout layout-plots crossings mismatch noise-record \
+# Python packages in a virtual environment of the project's own, because
+# Debian's python3 refuses packages installed beside its own
+VENV    := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.DEFAULT_GOAL := function
+
+.PHONY: setup function test pytest signoff sizing refine units decks plots layout layout-plots crossings mismatch noise-record \
         model-mismatch model-temperature model-process model-plots clean
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q -r requirements.txt
+	touch $@
 
 # Main job, the function bench at one corner
 function: layout

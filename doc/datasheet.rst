@@ -341,12 +341,17 @@ IOUT1 mean, 200 samples (uA)                                        0.913       
 IOUT1 sigma, 200 samples (nA)                                       28.6            E
 ==========================================  =====  =====  ========  ==============  ====
 
-Under mismatch the four outputs move together, and their mean of 0.913 uA lies
-7 % below the 0.982 uA read without mismatch. The kit's mismatch library
-draws every rhigh segment about one sigma (6.2 % for a 0.5 by 1.39 um
-segment) above its nominal value, and the output, which falls as R rises,
-drops by about 8 % in the model for that shift alone. The nominal
-corners do not carry that shift (doc/failures.rst, entry 18).
+Under mismatch the four outputs move together, and their mean lies below
+the output read without mismatch: E200_MEAN uA over 200 samples against
+NOMINAL uA. The kit's mismatch library draws every rhigh segment with a
+mean of one sigma, not zero (6.2 % for a 0.5 by 1.39 um segment), so every
+segment of a mismatch run reads high, and the output, which falls as R
+rises, falls with it. The model shows the size of that offset. With the
+kit's draw its 1000 samples have a mean IOUT1 of 0.899 uA, and with the same
+draw centred on zero 0.980 uA, the model's own output without mismatch
+(run I). The offset of about 8 % is the kit's and not a property of the
+circuit, and the nominal corners do not carry it (doc/failures.rst, entry
+18). The output-to-output errors do not change with it.
 
 4.6 Start-up
 ------------
@@ -584,14 +589,17 @@ model samples with the extracted core at typical and 3.3 V.
 ===========================================  ===============  ===============  ===============  ====
 Figure                                       Model, 1000      Extracted, 40    Extracted, 200   Run
 ===========================================  ===============  ===============  ===============  ====
-Sigma, IOUT1 to IOUT4 (%)                    0.568            0.478            0.54             I, E
-Sigma, IOUT2 to IOUT3 (%)                    0.579            0.492            0.55             I, E
-IOUT1 mean (uA)                              0.902            0.921            0.913            I, E
-IOUT1 sigma (%)                              2.91             3.34             3.1              I, E
+Sigma, IOUT1 to IOUT4 (%)                    0.655            0.611            E200_14          I, E
+Sigma, IOUT2 to IOUT3 (%)                    0.668            0.652            E200_23          I, E
+IOUT1 mean (uA)                              0.899            0.911            E200_MEAN        I, E
+IOUT1 sigma (%)                              2.93             3.40             E200_SIG         I, E
 ===========================================  ===============  ===============  ===============  ====
 
-The model reads the output-to-output sigma about 5 to 20 % high, which is
-on the safe side for the matching row. Without mismatch it gives 0.983 uA.
+The model reads the output-to-output sigma up to 7 % above the 40
+extracted samples, which is on the safe side for the matching row. Without
+mismatch it gives 0.980 uA. With the rhigh draw centred on zero, the same
+1000 samples give a mean IOUT1 of 0.980 uA and a sigma of 3.06 %, and the
+output-to-output sigmas are unchanged.
 
 .. figure:: mismatch_histogram.png
 

@@ -284,8 +284,10 @@ Figures name the run that made them.
      - low
      - The datasheet states the offset as the kit's, with the model's
        zero-mean figure beside it.
-     - ``make model-mismatch``
-     - Reported in the datasheet, section 4.5.
+     - ``make model-mismatch``, 1000 model samples with the kit's draw and
+       with the same draw centred on zero
+     - Reported in the datasheet, section 4.5: a mean IOUT1 of 0.899 uA
+       with the kit's draw and 0.980 uA centred on zero.
    * - 18
      - Only the ladder and the sinks were drawn.
      - medium

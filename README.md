@@ -147,11 +147,11 @@ The planted fault `peak1_on_iref` wires the first peak drain to IREF instead of 
 The two commands below set up and run the main job, the function bench at the typical corner, and then pass the tests.
 
 ```
-python3 -m pip install -r requirements.txt && make function
+make setup function
 make test
 ```
 
-`make test` runs pytest, draws the ladder and sinks into `build/layout/` (`make layout`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian and Python packages that these use and calls `make test`. On 8 cores `.ci/run` took 13 minutes 24 seconds on a clean clone on 2026-12-25, most of it the extracted core in `signoff/nenlad.toml`.
+`make setup` makes a virtual environment in `build/venv` and installs `requirements.txt` into it, and every target of the Makefile runs with it first on its PATH. It needs Debian's python3-venv. `make test` runs pytest, draws the ladder, the sinks and the PD buffer into `build/layout/` (`make layout`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian packages that these use, runs `make setup` and calls `make test`. On 8 cores `.ci/run` took 13 minutes 24 seconds on a clean clone on 2026-12-25, most of it the extracted core in `signoff/nenlad.toml`.
 
 The configurations are listed below.
 
