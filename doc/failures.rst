@@ -388,20 +388,23 @@ subthreshold current kept PD_LOW rising towards PD for milliseconds, which
 would put 3.6 V on the gates of XMNB and XMNE. The off device XMNL, a hundred
 times longer than the pass, leaks PD_LOW down and holds it below BIAS_HIGH.
 
-28 Leak gate on a femtoamp level
-================================
+28 Femtoamp levels in the bias stack
+===================================
 
-XMNL first had its gate on BIAS_LOW, one diode of the bias stack above VSS.
-At slow, 2.0 V and -40 C the stack runs at femtoamps, ngspice's gmin and
-source stepping both failed on the macro, and its fallback settled the core
-in a false state: the noise bench at slow read 4.4 nA from IOUT1 at the
-operating point against 506 nA after the transient (noise_operating_point
-99 %). With XMNL's gate on VSS the operating point converged directly and
-agreed with the transient to 0.008 %. After the changes of entry 29 the same
-operating point again needed about 200 Newton iterations, against ngspice's
-default limit of 100, and fell into the same false state. The noise bench
-raises the limit to 300 (``.option itl1=300``), which converges directly to
-within 0.008 % of the transient.
+XMNL first had its gate on BIAS_LOW, one diode of a four-diode bias stack
+above VSS. At slow, 2.0 V and -40 C the stack runs at femtoamps, ngspice's
+gmin and source stepping both failed on the macro, and its transient
+fallback settled the core in a false state: the noise bench at slow read
+4.4 nA from IOUT1 at the operating point against 506 nA after the transient
+(noise_operating_point 99 %). With XMNL's gate on VSS the operating point
+converged on the schematic buffer, but after the changes of entry 29 the
+extracted buffer needed 600 to 1000 Newton iterations and the row failed
+again in CI (99.5 %). The stack was then cut to three diodes: XMB3 sits on
+VSS, BIAS_LOW is gone, and BIAS_CASC lies one diode above VSS, which still
+keeps every PMOS cascode within the rating. ngspice's gmin stepping now
+converges, and the operating point agrees with the transient to 0.008 %.
+XMB2 and XMB3 are 100 um long, which holds the three-diode stack to about
+47 nA at fast, 3.6 V and 125 C.
 
 29 Crowbar current of the ratioed first stage
 =============================================
@@ -422,3 +425,28 @@ pair then held ENN low after a wake-up at fast and -40 C and was removed.
 With both changes the buffer alone switched cleanly through 1 ms ramps at
 five corner and temperature pairs with at most 3.6 uA, and pd_sweep at fast
 read 23.9 uA, the macro's enabled current.
+
+30 Time step collapse through the PD buffer
+===========================================
+
+With ngspice's default truncation-error tolerance (trtol 7), one or two of
+the nine block_pd runs at 3.6 V stopped on "timestep too small, trouble with
+node vdd" during a PD edge, and sample 27 of the matching bench stopped the
+same way at 3.4 us of its supply ramp. The waveforms were smooth up to the
+stop, and which run failed moved with any small change of the netlist, on
+the schematic and on the extracted buffer alike. On block_pd, tighter
+abstol or vntol, trap integration, a looser reltol, gmin, itl4 and a shunt
+resistance were tried and none settled it. Every configuration that runs the PD buffer now uses trtol 1,
+under which all runs pass. It cost about 16 % more time on a matching
+sample.
+
+31 Wiring capacitance on BIAS_HIGH
+==================================
+
+The first floor plan of nenlad_pd put about 62 fF of wiring on BIAS_HIGH,
+much of it to switching nets. At slow the extracted buffer then held PDB at
+1.59 V in power-down instead of 0.82 V, because each PD edge coupled
+BIAS_HIGH away from its level and the femtoamp stack could not restore it.
+The tracks were redrawn to put 17 fF on BIAS_HIGH, mostly to VDD and VSS and
+under 1 fF to any switching net, and PDB then reached 0.82 V with all wiring
+capacitance taken four times.
