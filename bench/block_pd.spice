@@ -34,7 +34,7 @@ XCPDB PDB 0 cparasitic c=10f
 XCPDN PDN 0 cparasitic c=15f
 
 .save v(VDD) v(PD) v(PDB) v(PDG) v(PDN)
-+ v(xdut.BIAS_HIGH) v(xdut.BIAS_CASC) v(xdut.PULLUP) v(xdut.PD_LOW) v(xdut.PDB_FOOT) v(xdut.PDB_CASC)
++ v(xdut.BIAS_HIGH) v(xdut.BIAS_CASC) v(xdut.BIAS_LOW) v(xdut.PULLUP) v(xdut.PD_LOW) v(xdut.PDB_FOOT) v(xdut.PDB_CASC)
 + v(xdut.ENN_UP) v(xdut.ENN_HEAD) v(xdut.ENN) v(xdut.PDG_FOOT) v(xdut.PDG_CASC) v(xdut.PDN_UP) v(xdut.PDN_HEAD)
 .tran 1u 7m
 

@@ -22,6 +22,13 @@ XL2 VDD 0 LD2 nenlad_load
 XL3 VDD 0 LD3 nenlad_load
 XL4 VDD 0 LD4 nenlad_load
 
+* DC iterations
+* At slow, 2.0 V and -40 C the PD buffer's bias stack runs at femtoamps, and
+* the operating point of the extracted macro needs 600 to 1000 Newton
+* iterations. After the default 100, ngspice's fallbacks settled the sinks in
+* a false state.
+.option itl1=1000
+
 * Noiseless current sense, 1 V per uA
 H1 N1 0 VS1 1e6
 H4 N4 0 VS4 1e6

@@ -17,15 +17,17 @@
 * Bias levels
 * ----------------------------------------------------------------------------
 
-* One diode stack, tens of nanoamps at 3.6 V
+* One diode stack, a few nanoamps at 3.6 V
 XMBH    BIAS_HIGH    BIAS_HIGH    VDD          VDD  sg13_hv_pmos  w=1u    l=3u    ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; carries the clamp current too, BIAS_HIGH 2.6 V enabled at 3.6 V
-XMB2    BIAS_CASC    BIAS_CASC    BIAS_HIGH    VDD  sg13_hv_pmos  w=0.3u  l=100u  ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; long, stack under 50 nA at fast 3.6 V 125 C
-XMB3    BIAS_CASC    BIAS_CASC    VSS          VSS  sg13_hv_nmos  w=0.3u  l=100u  ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; BIAS_CASC a diode above VSS, PMOS cascode gates
+XMB2    BIAS_CASC    BIAS_CASC    BIAS_HIGH    VDD  sg13_hv_pmos  w=0.3u  l=50u   ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; long, stack under 25 nA at fast 3.6 V 125 C
+XMB3    BIAS_CASC    BIAS_CASC    BIAS_LOW     VSS  sg13_hv_nmos  w=0.3u  l=50u   ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; BIAS_CASC two diodes above VSS, PMOS cascode gates
+XMBL    BIAS_LOW     BIAS_LOW     VSS          VSS  sg13_hv_nmos  w=0.3u  l=50u   ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; reference of the PD_LOW leak
 
-* Start-up level
-* BIAS_HIGH starts near VDD, so that at -40 C, where the stack runs at
-* femtoamps, it already sits where the logic needs it.
+* Start-up levels
+* BIAS_HIGH starts near VDD and BIAS_LOW near VSS, so that at -40 C, where
+* the stack runs at femtoamps, both already sit where the logic needs them.
 XCBH    VDD          BIAS_HIGH    VDD          VDD  sg13_hv_pmos  w=4u    l=4u    ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; couples BIAS_HIGH to VDD
+XCBL    VSS          BIAS_LOW     VSS          VSS  sg13_hv_nmos  w=4u    l=4u    ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; couples BIAS_LOW to VSS
 
 * ----------------------------------------------------------------------------
 * PD input

@@ -391,7 +391,7 @@ times longer than the pass, leaks PD_LOW down and holds it below BIAS_HIGH.
 28 Femtoamp levels in the bias stack
 ===================================
 
-XMNL first had its gate on BIAS_LOW, one diode of a four-diode bias stack
+XMNL first had its gate on BIAS_LOW, one diode of the four-diode bias stack
 above VSS. At slow, 2.0 V and -40 C the stack runs at femtoamps, ngspice's
 gmin and source stepping both failed on the macro, and its transient
 fallback settled the core in a false state: the noise bench at slow read
@@ -399,12 +399,15 @@ fallback settled the core in a false state: the noise bench at slow read
 (noise_operating_point 99 %). With XMNL's gate on VSS the operating point
 converged on the schematic buffer, but after the changes of entry 29 the
 extracted buffer needed 600 to 1000 Newton iterations and the row failed
-again in CI (99.5 %). The stack was then cut to three diodes: XMB3 sits on
-VSS, BIAS_LOW is gone, and BIAS_CASC lies one diode above VSS, which still
-keeps every PMOS cascode within the rating. ngspice's gmin stepping now
-converges, and the operating point agrees with the transient to 0.008 %.
-XMB2 and XMB3 are 100 um long, which holds the three-diode stack to about
-47 nA at fast, 3.6 V and 125 C.
+again in CI (99.5 %). The noise bench now allows 1000 iterations
+(``.option itl1=1000``), and its operating point agrees with the transient
+to 0.008 %.
+
+A three-diode stack, with XMB3 on VSS and BIAS_LOW removed, was also tried.
+The noise bench's operating point then converged by ngspice's gmin stepping
+with the default limit, but the stress bench's power-down operating point at
+fast and -40 C failed every method up to ngspice's transient fallback, which
+had not finished after 26 minutes. The four-diode stack was kept.
 
 29 Crowbar current of the ratioed first stage
 =============================================

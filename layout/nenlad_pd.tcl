@@ -14,9 +14,11 @@ box values 0 0 0 0
 #   name    type  w     l      drain        gate         source
 set devices {
     XMBH    p     1     3      BIAS_HIGH    BIAS_HIGH    VDD
-    XMB2    p     0.3   100    BIAS_CASC    BIAS_CASC    BIAS_HIGH
-    XMB3    n     0.3   100    BIAS_CASC    BIAS_CASC    VSS
+    XMB2    p     0.3   50     BIAS_CASC    BIAS_CASC    BIAS_HIGH
+    XMB3    n     0.3   50     BIAS_CASC    BIAS_CASC    BIAS_LOW
+    XMBL    n     0.3   50     BIAS_LOW     BIAS_LOW     VSS
     XCBH    p     4     4      VDD          BIAS_HIGH    VDD
+    XCBL    n     4     4      VSS          BIAS_LOW     VSS
     XMCL    p     1     1      PULLUP       PULLUP       BIAS_HIGH
     XMNP    n     0.3   1      PD_LOW       BIAS_HIGH    PD
     XMNL    n     0.3   100    PD_LOW       VSS          VSS
@@ -51,18 +53,18 @@ set res_nodes {PD RPU_1 RPU_2 RPU_3 RPU_4 PULLUP}
 # west side is marked d. The lower NMOS row faces its gates up, the other two
 # rows face them down. The long devices sit west, the switching devices east.
 set row_n1 {XMNL s XMNP d XMNB s XMNC s XMNE s}
-set row_n2 {XMB3 s XMDB s XMNC1 s XMNCC s XMNC2 s XMDD s}
+set row_n2 {XCBL s XMBL s XMB3 s XMDB s XMNC1 s XMNCC s XMNC2 s XMDD s}
 set row_p  {XMB2 d XMBH d XMCL s XCBH s XMPB s XMDA s XMPC1 s XMDC s
             XMPE s XMPEC s XMPC2 s XMPCC s}
 
 # Gate contacts of long devices tapped near one end
-set gate_tap {XMB2 east XMB3 east}
+set gate_tap {XMB2 east XMB3 east XMBL west}
 
 # Metal2 tracks of each channel, south to north
 set tracks {
     n1_sd  {PD PD_LOW PDB_FOOT ENN}
     n1_g   {BIAS_HIGH PD_LOW}
-    n2_g   {BIAS_CASC BIAS_HIGH ENN}
+    n2_g   {BIAS_LOW BIAS_CASC BIAS_HIGH ENN}
     n2_sd  {ENN ENN_HEAD PDG_FOOT PDN_HEAD PDN}
     p_g    {BIAS_CASC BIAS_HIGH PDB_FOOT PDB PDG_FOOT PULLUP}
     p_sd   {BIAS_HIGH PDB PDG ENN_HEAD PDN_HEAD}
@@ -89,8 +91,8 @@ set pins {PDN n2_sd PDB p_sd PDG p_sd}
 set row_end     74.0
 set device_gap  1.6
 set track_pitch 0.7
-set ring_x      {-98.5 77.5}
-set nring_x     {-97.8 76.8}
+set ring_x      {-77.5 77.5}
+set nring_x     {-76.8 76.8}
 set res_y       2.0
 set pd_x        -76.2
 set pd_y        7.0

@@ -60,7 +60,7 @@ The macro has seven pins.
 
 ## 3 Results
 
-Every figure below was made by `make test` on 2026-12-25 unless its row names another run. In `signoff/nenlad.toml` the ladder and the sinks are simulated from their extracted layouts (Magic, capacitance only) and the mirror and PD buffer from their schematics with estimated wire loads. signoff labels such a mixed run "on the schematic", because two blocks stay schematic. The corners are typical (tt, 3.3 V, 27 C), slow (ss with rhigh and cap wcs, 2.0 V, -40 C) and fast (ff with bcs, 3.6 V, 125 C).
+Every figure below was made by `make test` on 2026-12-25 unless its row names another run. In `signoff/nenlad.toml` the ladder, the sinks and the PD buffer are simulated from their extracted layouts (Magic, capacitance only) and the mirror from its schematic, with estimated wire loads between the blocks. signoff labels such a mixed run "on the schematic", because one block stays schematic. The corners are typical (tt, 3.3 V, 27 C), slow (ss with rhigh and cap wcs, 2.0 V, -40 C) and fast (ff with bcs, 3.6 V, 125 C).
 
 The table gives the rows of the specification.
 
@@ -100,12 +100,13 @@ The project's own rows follow the design review and are listed below.
 
 saturation_margin stays on the schematic because Vds less Vdsat is read from the devices' own operating parameters, which only schematic instance names reach. The schematics carry the same units as the drawn blocks, so their DC operating points differ by wiring alone. Its configuration adds the corners ff MOS with rhigh wcs (3.6 V, 125 C) and ss MOS with rhigh bcs (2.0 V, 125 C).
 
-Both drawn blocks pass the kit's DRC with no error and match their schematics in LVS. Their areas come from signoff (CELL.area_um2).
+The three drawn blocks pass the kit's DRC with no error and match their schematics in LVS. Their areas come from signoff (CELL.area_um2).
 
 | Block | Area | Layout |
 |---|---|---|
 | nenlad_ladder | 25,192 um2 | ![Ladder layout](doc/nenlad_ladder.png) |
 | nenlad_sinks | 7,329 um2 | ![Sinks layout](doc/nenlad_sinks.png) |
+| nenlad_pd | 7,457 um2 | ![PD buffer layout](doc/nenlad_pd.png) |
 
 The compliance row of the macro is set at 2.0 V only. The table below gives the outputs' shift from 0.6 V to VDD at each corner's own supply, and at 3.6 V for the slow corner, at both temperature ends, with the output resistance that it implies (the sweep over the shift times the mean output current). It comes from `signoff sim signoff/nenlad.toml compliance --corner NAME --at temp=-40,125` on 2026-12-25, on the extracted core and with `--schematic`. The sinks alone are held to 1 % at 3.3 and 3.6 V by sinks_compliance_high.
 
@@ -157,9 +158,10 @@ The configurations are listed below.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| `signoff/nenlad.toml` | models | every row of the specification and the project's rows on the extracted ladder and sinks, the error model against the macro, and the circuit faults |
+| `signoff/nenlad.toml` | models | every row of the specification and the project's rows on the extracted ladder, sinks and PD buffer, the error model against the macro, and the circuit faults |
 | `signoff/nenlad_ladder.toml` | analog | DRC, LVS and extraction of the drawn ladder, its block bench and the own rule script |
 | `signoff/nenlad_sinks.toml` | analog | DRC, LVS and extraction of the drawn sinks, their block bench, the own rule script and the layout fault |
+| `signoff/nenlad_pd.toml` | analog | DRC, LVS and extraction of the drawn PD buffer, its block bench with the PD edges, the own rule script and the layout fault |
 | `signoff/nenlad_schematic.toml` | models | saturation margins on the schematic, with two crossed corners |
 
 The project needs these tools, all present on this machine.
@@ -169,10 +171,10 @@ The project needs these tools, all present on this machine.
 | signoff | the project's sign-off tool, see below |
 | ngspice 45 | every bench, the ladder refinement and the plots |
 | IHP SG13G2 kit under `$PDK_ROOT` | device models (sg13_hv, rhigh, cparasitic), Magic generators and rules |
-| Magic 8.3 | drawing the ladder and sinks from the kit's generators |
-| Python 3.11 with numpy, scipy, matplotlib, pytest, klayout | sizing, measurement, refinement, plots, layout rules, tests |
+| Magic 8.3 | drawing the ladder, the sinks and the PD buffer from the kit's generators |
+| Python 3 with python3-venv; numpy, scipy, matplotlib, pytest and klayout from `requirements.txt` | sizing, measurement, refinement, plots, layout rules, tests |
 
-`signoff` is the sign-off. Its last line decides, and only SIGNOFF PASS is signed off. All four configurations read SIGNOFF PASS.
+`signoff` is the sign-off. Its last line decides, and only SIGNOFF PASS is signed off. All five configurations read SIGNOFF PASS.
 
 ## 6 Design steps
 
@@ -198,9 +200,9 @@ The unit fit holds the typical peak sum at 1.013 uA with the peak drains 1 V bel
 
 `signoff/pending` lists every row not met and every part of the specification not built yet. It is empty. Items that no row binds, and the checks that were not run, are listed in the datasheet, section 8.
 
-The planted faults are patches in `tests/cases/faults/`, each applied by signoff to a copy of the project. One feeds the pull-downs from the raw PD pin (caught by the stress row), one puts 50 pF on the sink gate line (caught by the startup row), one wires the first peak drain to IREF at the top level (caught by the model_agreement row), and one leaves out the diode strap of a reference cascode unit in the sink layout (caught by LVS).
+The planted faults are patches in `tests/cases/faults/`, each applied by signoff to a copy of the project. One feeds the pull-downs from the raw PD pin (caught by the stress row), one puts 50 pF on the sink gate line (caught by the startup row), one wires the first peak drain to IREF at the top level (caught by the model_agreement row), one leaves out the diode strap of a reference cascode unit in the sink layout, and one lifts the Metal3 drop of PDB_FOOT off its lower track in the PD buffer's layout (both caught by LVS).
 
-The mirror and the PD buffer are not drawn. Their wire loads are estimates, and the saturation margins are judged on the schematic as stated above.
+The mirror and the top cell are not drawn. The wire loads between the blocks are estimates, and the saturation margins are judged on the schematic as stated above.
 
 ## 8 Files
 
