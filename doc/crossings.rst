@@ -66,7 +66,7 @@ The block_ladder bench gives the ladder peak sum over 2.0 to 3.6 V, with the mir
      - foot_low_v
      - foot_high_v
    * - ss_bcs_hot_2v0
-     - 3.6062
+     - 3.6063
      - 2.7476
      - 13.229
      - 19.667
@@ -80,24 +80,24 @@ The block_ladder bench gives the ladder peak sum over 2.0 to 3.6 V, with the mir
      - 0.48938
      - 0.387
    * - ff_wcs_hot_3v6
-     - 4.3726
+     - 4.373
      - 1.3305
      - 17.816
      - 9.524
      - 0.36124
      - 0.28416
    * - fast_hot_2v0
-     - 1.8425
+     - 1.8426
      - 2.6025
      - 14.702
      - 15.944
      - 0.40933
      - 0.34689
    * - slow_cold_3v6
-     - 3.9216
+     - 3.9217
      - 0.50147
      - 25.65
-     - 0.64112
+     - 0.64111
      - 0.59093
      - 0.49259
 
@@ -118,32 +118,32 @@ The block_mirror bench gives the PMOS mirror ratio at 0.5, 1 and 3 uA and its ou
      - vdd_v
      - input_drop_v
    * - ss_bcs_hot_2v0
-     - 0.0376..0.10268
-     - 0.848
+     - 0.0407..0.10444
+     - 0.838
      - 1.321
      - 1.9999
      - 0.67895
    * - ff_wcs_cold_3v6
-     - 0.1498..0.20728
-     - 2.924
+     - 0.15153..0.20912
+     - 3.044
      - 2.8413
      - 3.5999
      - 0.75857
    * - ff_wcs_hot_3v6
-     - 0.17737..0.35502
-     - 4.482
+     - 0.1804..0.36068
+     - 4.736
      - 3.0224
      - 3.5999
      - 0.57756
    * - fast_hot_2v0
-     - 0.0633..0.13446
-     - 0.842
+     - 0.066..0.13614
+     - 0.836
      - 1.4224
      - 1.9999
      - 0.57756
    * - slow_cold_3v6
-     - 0.12797..0.17902
-     - 2.158
+     - 0.1295..0.18054
+     - 2.252
      - 2.7355
      - 3.5999
      - 0.86442
@@ -165,35 +165,35 @@ The block_sinks bench gives the sink ratio to the reference and compliance.
      - sweep_high_v
      - gout_ns
    * - ss_bcs_hot_2v0
-     - 0.1661
-     - 0.38561
+     - 0.0683
+     - 0.15589
      - 0.6
      - 2
-     - 2.7593
+     - 1.1144
    * - ff_wcs_cold_3v6
-     - 1.0766
-     - 3.9451
+     - 0.373
+     - 0.65007
      - 0.6
      - 3.6
-     - 13.271
+     - 2.173
    * - ff_wcs_hot_3v6
-     - 0.9887
-     - 3.2148
+     - 0.2662
+     - 0.44144
      - 0.6
      - 3.6
-     - 10.792
+     - 1.4743
    * - fast_hot_2v0
-     - 0.2355
-     - 0.39034
+     - 0.1004
+     - 0.16624
      - 0.6
      - 2
-     - 2.7943
+     - 1.1886
    * - slow_cold_3v6
-     - 0.8607
-     - 3.8863
+     - 0.298
+     - 0.59579
      - 0.6
      - 3.6
-     - 13.063
+     - 1.9906
 
 signoff sim judged no row missed for this bench at the crossings.
 
@@ -221,86 +221,92 @@ The block_pd bench gives the PD buffer levels, stress on its loads and both edge
      - load_gate_v
      - pd_sleep_us
      - pd_wake_us
+     - edge_gate_v
    * - ss_bcs_hot_2v0
      - 2
-     - 0.6153
-     - 0.6854
-     - 0.061
-     - 0.6131
+     - 0.614
+     - 1.7363
+     - 0.2314
+     - 0.6119
      - 2
-     - 0.1082
-     - 0.7647
+     - 0.4155
+     - 2.1717
      - 0
-     - 1.5676
-     - 0.949
-     - 0.064
-     - 1.5676
-     - 0.949
-     - 0.7647
+     - 1.577
+     - 4.2385
+     - 0.3105
+     - 1.577
+     - 4.2385
+     - 2.1717
+     - 1.7657..1.7658
    * - ff_wcs_cold_3v6
      - 3.6
-     - 0.9995
-     - 0.0855
-     - 0.0225
-     - 1.0053
+     - 1.0605
+     - 0.3404
+     - 0.2413
+     - 1.0653
      - 3.6
-     - 0.0341
-     - 0.0299
+     - 0.0257
+     - 0.2558
      - 0
-     - 2.9554
-     - 0.0334
-     - 0.0213
-     - 2.9554
-     - 0.0855
-     - 0.0299
+     - 2.8453
+     - 0.0214
+     - 0.2325
+     - 2.8453
+     - 0.3404
+     - 0.2558
+     - 2.9511
    * - ff_wcs_hot_3v6
      - 3.6
-     - 0.9129
-     - 0.1177
-     - 0.0361
-     - 0.9091
+     - 0.897
+     - 0.3034
+     - 0.2283
+     - 0.8953
      - 3.6
-     - 0.0437
-     - 0.039
+     - 0.0412
+     - 0.2661
      - 0
-     - 2.9919
-     - 0.0411
-     - 0.0299
-     - 2.9919
-     - 0.1177
-     - 0.039
+     - 3.0108
+     - 0.051
+     - 0.2151
+     - 3.0108
+     - 0.3034
+     - 0.2661
+     - 3.1151
    * - fast_hot_2v0
      - 2
-     - 0.5622
-     - 0.2691
-     - 0.0564
-     - 0.5588
+     - 0.5168
+     - 1.0847
+     - 0.2257
+     - 0.5192
      - 2
-     - 0.0823
-     - 0.1673
+     - 0.2473
+     - 1.3457
      - 0
-     - 1.5916
-     - 0.1276
-     - 0.052
-     - 1.5916
-     - 0.2691
-     - 0.1673
+     - 1.6259
+     - 1.0371
+     - 0.2617
+     - 1.6259
+     - 1.0847
+     - 1.3457
+     - 1.7065
    * - slow_cold_3v6
      - 3.6
-     - 1.1364
-     - 0.0999
-     - 0.025
-     - 1.1424
+     - 1.1908
+     - 0.3661
+     - 0.2468
+     - 1.1952
      - 3.6
-     - 0.0398
-     - 0.0355
+     - 0.0841
+     - 0.272
      - 0
-     - 2.8186
-     - 0.04
-     - 0.0238
-     - 2.8186
-     - 0.0999
-     - 0.0355
+     - 2.7302
+     - 0.0773
+     - 0.2447
+     - 2.7302
+     - 0.3661
+     - 0.272
+     - 2.8993
 
 signoff sim judged no row missed for this bench at the crossings.
 
@@ -317,25 +323,25 @@ The pd_sweep bench gives the whole macro's largest supply current as PD ramps sl
      - low_supply_ua
      - high_supply_ua
    * - ss_bcs_hot_2v0
-     - 19.242
-     - 19.052
-     - 0.00077634
+     - 19.424
+     - 19.209
+     - 0.00097437
    * - ff_wcs_cold_3v6
-     - 7.8236
-     - 5.7362
-     - 0.00017891
+     - 9.0066
+     - 6.1593
+     - 0.0089582
    * - ff_wcs_hot_3v6
-     - 13.535
-     - 12.089
-     - 0.0053173
+     - 13.599
+     - 12.731
+     - 0.028019
    * - fast_hot_2v0
-     - 18.975
-     - 18.741
-     - 0.0029522
+     - 19.227
+     - 18.99
+     - 0.0029073
    * - slow_cold_3v6
-     - 7.7848
-     - 5.7843
-     - 3.5643e-05
+     - 9.0841
+     - 6.1376
+     - 0.001989
 
 signoff sim judged no row missed for this bench at the crossings.
 
@@ -353,64 +359,64 @@ The function bench gives the whole macro after power-up and a power-down cycle.
      - off_na
      - wake_shift_pct
    * - ss_bcs_hot_2v0
-     - 2.6745
-     - 19.052
-     - 0.94127
-     - 7.478e-05
+     - 2.6735
+     - 19.209
+     - 1.3828
+     - 0.00052365
    * - ss_bcs_hot_2v0 temp=27 vdd=3.3
-     - 1.4636
-     - 13.238
-     - 0.17006
+     - 1.4591
+     - 13.751
+     - 2.4064
      - 0
    * - ff_wcs_cold_3v6
-     - 0.49783
-     - 5.7362
-     - 0.28634
-     - 2.0087e-05
+     - 0.49372
+     - 6.1593
+     - 9.0818
+     - 0
    * - ff_wcs_cold_3v6 temp=27 vdd=3.3
-     - 0.71824
-     - 7.2317
-     - 0.41931
-     - 1.3923e-05
+     - 0.71498
+     - 7.6573
+     - 8.4941
+     - 1.3986e-05
    * - ff_wcs_hot_3v6
-     - 1.3236
-     - 12.089
-     - 5.4341
+     - 1.3152
+     - 12.731
+     - 28.477
      - 0
    * - ff_wcs_hot_3v6 temp=27 vdd=3.3
-     - 0.71824
-     - 7.2317
-     - 0.41931
-     - 1.3923e-05
+     - 0.71498
+     - 7.6573
+     - 8.4941
+     - 1.3986e-05
    * - fast_hot_2v0
-     - 2.5893
-     - 18.741
-     - 3.0443
-     - 0
+     - 2.5873
+     - 18.99
+     - 3.328
+     - 0.0001546
    * - fast_hot_2v0 temp=27 vdd=3.3
-     - 1.3906
-     - 12.968
-     - 0.3948
+     - 1.3853
+     - 13.601
+     - 8.4704
      - 0
    * - slow_cold_3v6
-     - 0.52069
-     - 5.7843
-     - 0.1456
-     - 1.9205e-05
+     - 0.51725
+     - 6.1376
+     - 2.0998
+     - 1.9333e-05
    * - slow_cold_3v6 temp=27 vdd=3.3
-     - 0.75067
-     - 7.3234
-     - 0.19495
-     - 1.3321e-05
+     - 0.7479
+     - 7.6726
+     - 2.4305
+     - 1.3371e-05
 
 signoff sim judged these rows missed at the crossings:
 
-- row nominal_output, missed on the schematic: 2.674528 uA (at least 0.95, at most 1.05) at ss_bcs_hot_2v0
-- row process_spread, missed on the schematic: 1.4636 uA (at least 0.65, at most 1.4) at ss_bcs_hot_2v0 temp=27 vdd=3.3
-- row nominal_output, missed on the schematic: 0.4978301 uA (at least 0.95, at most 1.05) at ff_wcs_cold_3v6
-- row nominal_output, missed on the schematic: 1.323612 uA (at least 0.95, at most 1.05) at ff_wcs_hot_3v6
-- row nominal_output, missed on the schematic: 2.589299 uA (at least 0.95, at most 1.05) at fast_hot_2v0
-- row nominal_output, missed on the schematic: 0.5206892 uA (at least 0.95, at most 1.05) at slow_cold_3v6
+- row nominal_output, missed on the schematic: 2.673539 uA (at least 0.95, at most 1.05) at ss_bcs_hot_2v0
+- row process_spread, missed on the schematic: 1.459126 uA (at least 0.65, at most 1.4) at ss_bcs_hot_2v0 temp=27 vdd=3.3
+- row nominal_output, missed on the schematic: 0.4937233 uA (at least 0.95, at most 1.05) at ff_wcs_cold_3v6
+- row nominal_output, missed on the schematic: 1.315234 uA (at least 0.95, at most 1.05) at ff_wcs_hot_3v6
+- row nominal_output, missed on the schematic: 2.587251 uA (at least 0.95, at most 1.05) at fast_hot_2v0
+- row nominal_output, missed on the schematic: 0.5172493 uA (at least 0.95, at most 1.05) at slow_cold_3v6
 
 linereg
 -------
@@ -428,40 +434,40 @@ The linereg bench gives the whole macro over VDD from 2.0 to 3.6 V.
      - vdd_low_v
      - mirror_headroom_v
    * - ss_bcs_hot_2v0
-     - 3.7637
+     - 3.6678
      - 0.50825
      - 1.2034
-     - 0.8385
+     - 0.80805
      - 1.9998
-     - 1.1613
+     - 1.1918
    * - ff_wcs_cold_3v6
-     - 4.9209
-     - 0.48934
+     - 4.3149
+     - 0.48935
      - 1.2837
-     - 0.65955
+     - 0.64864
      - 2
-     - 1.3404
+     - 1.3513
    * - ff_wcs_hot_3v6
-     - 3.8217
+     - 4.1167
      - 0.36118
      - 1.3907
-     - 0.63272
+     - 0.61017
      - 1.9999
-     - 1.3672
+     - 1.3897
    * - fast_hot_2v0
-     - 1.6761
+     - 1.6732
      - 0.40927
      - 1.3139
-     - 0.72759
+     - 0.69923
      - 1.9998
-     - 1.2722
+     - 1.3006
    * - slow_cold_3v6
-     - 4.6641
-     - 0.5909
+     - 4.201
+     - 0.59091
      - 1.1766
-     - 0.76116
+     - 0.74943
      - 2
-     - 1.2388
+     - 1.2505
 
 signoff sim judged no row missed for this bench at the crossings.
 
@@ -477,52 +483,59 @@ The compliance bench gives the whole macro, each output from 0.6 V to VDD.
      - shift_pct
      - sweep_low_v
      - sweep_high_v
+     - body_na
    * - ss_bcs_hot_2v0 temp=-40
-     - 0.60656
+     - 0.26217
      - 0.6
-     - 1.9997
+     - 2
+     - 0.067197
    * - ss_bcs_hot_2v0 temp=125
-     - 0.37699
+     - 0.14592
      - 0.6
-     - 1.9993
+     - 1.9999
+     - 0.058672
    * - ff_wcs_cold_3v6 temp=-40
-     - 4.2538
+     - 0.76585
      - 0.6
-     - 3.5998
+     - 3.6
+     - 14.873
    * - ff_wcs_cold_3v6 temp=125
-     - 3.0862
+     - 0.41913
      - 0.6
-     - 3.5996
+     - 3.5999
+     - 30.204
    * - ff_wcs_hot_3v6 temp=-40
-     - 4.2538
+     - 0.76585
      - 0.6
-     - 3.5998
+     - 3.6
+     - 14.873
    * - ff_wcs_hot_3v6 temp=125
-     - 3.0862
+     - 0.41913
      - 0.6
-     - 3.5996
+     - 3.5999
+     - 30.204
    * - fast_hot_2v0 temp=-40
-     - 0.62541
+     - 0.28946
      - 0.6
-     - 1.9997
+     - 2
+     - 0.067022
    * - fast_hot_2v0 temp=125
-     - 0.3843
+     - 0.15656
      - 0.6
-     - 1.9994
+     - 1.9999
+     - 0.063265
    * - slow_cold_3v6 temp=-40
-     - 4.1889
+     - 0.69914
      - 0.6
-     - 3.5998
+     - 3.6
+     - 15.351
    * - slow_cold_3v6 temp=125
-     - 3.0138
+     - 0.38386
      - 0.6
-     - 3.5996
+     - 3.5999
+     - 30.735
 
-signoff sim judged these rows missed at the crossings:
-
-- row compliance, missed on the schematic: 4.253814 % (at most 1) at ff_wcs_cold_3v6 temp=-40; 2 values from 3.0862 to 4.2538, 2 outside
-- row compliance, missed on the schematic: 4.253814 % (at most 1) at ff_wcs_hot_3v6 temp=-40; 2 values from 3.0862 to 4.2538, 2 outside
-- row compliance, missed on the schematic: 4.188864 % (at most 1) at slow_cold_3v6 temp=-40; 2 values from 3.0138 to 4.1889, 2 outside
+signoff sim judged no row missed for this bench at the crossings.
 
 headroom
 --------
@@ -537,12 +550,12 @@ The headroom bench gives the saturation margins, schematic device parameters.
    * - ss_bcs_hot_2v0
      - 0.31141..1.0503
    * - ff_wcs_cold_3v6
-     - 0.24999..2.8059
+     - 0.24999..2.8169
    * - ff_wcs_hot_3v6
      - 0.075386..2.8589
    * - fast_hot_2v0
      - 0.21306..1.1635
    * - slow_cold_3v6
-     - 0.3539..2.7034
+     - 0.35391..2.7152
 
 signoff sim judged no row missed for this bench at the crossings.

@@ -11,7 +11,7 @@ NENLAD datasheet
 
 NENLAD is an untrimmed bias-current macro on IHP SG13G2. It sinks four
 currents of 1 uA from an unregulated rail of 2.0 to 3.6 V over -40 to 125 C
-and draws 9.4 uA at 3.3 V and 27 C, the four outputs included. A static pin
+and draws 9.9 uA at 3.3 V and 27 C, the four outputs included. A static pin
 powers it down.
 
 The reference is a four-peak Nagata current mirror. The input branch is an
@@ -196,7 +196,7 @@ because one block stays schematic.
      - extracted core
    * - F
      - ``signoff sim signoff/nenlad.toml function --corner slow`` and
-       ``--corner fast``, and ``stress --corner fast --at temp=-40``
+       ``--corner fast``
      - extracted core
    * - G
      - ``make crossings``, five crossings of MOS, passives, supply and
@@ -218,16 +218,6 @@ because one block stays schematic.
      - ``make noise-record``, the block ``.noise`` runs and the macro's
        ``.noise`` at each corner
      - model and extracted core
-   * - L
-     - ``signoff sim signoff/nenlad.toml stress --corner fast``
-     - extracted core
-   * - M
-     - ``signoff sim signoff/nenlad.toml block_pd --corner fast``
-     - PD buffer schematic with its loads
-   * - N
-     - ``signoff sim signoff/nenlad.toml compliance --corner NAME`` at each
-       corner, sinks with isolated wells
-     - extracted core
 
 A limit set by the specification is marked "spec". The sign-off limits file
 adds the output at every corner ("sign-off"), and the design review adds the
@@ -243,9 +233,9 @@ the same to the digits shown.
 ==========================================  =====  =====  ========  =======  =====  =====  ====
 Parameter                                   Min    Max    Set by    Typical  Slow   Fast   Run
 ==========================================  =====  =====  ========  =======  =====  =====  ====
-Output at 3.3 V and 27 C, untrimmed (uA)    0.95   1.05   spec      0.982                  A
-Output at the corner (uA)                   0.2    5.0    sign-off  0.982    0.506  2.597  A
-Sink against IREF, worst output (%)                2      project   0.63     0.13   0.99   B
+Output at 3.3 V and 27 C, untrimmed (uA)    0.95   1.05   spec      0.978                  A
+Output at the corner (uA)                   0.2    5.0    sign-off  0.978    0.506  2.586  A
+Sink against IREF, worst output (%)                2      project   0.25     0.06   0.27   B
 ==========================================  =====  =====  ========  =======  =====  =====  ====
 
 4.2 Line regulation
@@ -257,12 +247,12 @@ the corner's process and temperature, with the two budget rows behind it.
 ==========================================  =====  =====  ========  =======  =====  =====  ====
 Parameter                                   Min    Max    Set by    Typical  Slow   Fast   Run
 ==========================================  =====  =====  ========  =======  =====  =====  ====
-Output, peak to peak (%)                           10     spec      3.58     4.66   1.68   A
+Output, peak to peak (%)                           10     spec      3.76     4.20   1.67   A
 Peak sum of the ladder, peak to peak (%)           8      project   3.98     3.92   1.84   B
 Peak sum, ISUM node from 0.8 to 2.4 V (%)          1      project   0.65     0.84   0.47   A
 ==========================================  =====  =====  ========  =======  =====  =====  ====
 
-At the five crossings of run G the worst line regulation is 4.92 % (ff MOS
+At the five crossings of run G the worst line regulation is 4.31 % (ff MOS
 with wcs passives, -40 C). The curves below show the first output over the
 supply at each corner.
 
@@ -281,16 +271,18 @@ fast supply currents from run F.
 ==========================================  =====  =====  ========  =======  =====  =====  ====
 Parameter                                   Min    Max    Set by    Typical  Slow   Fast   Run
 ==========================================  =====  =====  ========  =======  =====  =====  ====
-Supply current at the corner (uA)                  20     spec      9.40     4.25   22.13  A, F
-Supply current at 3.3 V and 27 C (uA)                               9.40     7.32   12.97  A, F
-Supply current with PD high (nA)                   100    project   0.196    0.144  5.15   A
-Largest supply current, PD ramped (uA)             30     project   10.6     4.52   23.7   A
+Supply current at the corner (uA)                  20     spec      9.86     4.27   23.07  A, F
+Supply current at 3.3 V and 27 C (uA)                               9.86     7.67   13.60  A, F
+Supply current with PD high (nA)                   100    project   4.67     0.176  28.2   A
+Largest supply current, PD ramped (uA)             30     project   11.7     4.52   24.0   A
 ==========================================  =====  =====  ========  =======  =====  =====  ====
 
-In the last row PD ramps from 0 to VDD and back in 1 ms each way. The
-specification sets the 20 uA limit at the typical corner only. At the
-fast corner, 3.6 V and 125 C, the macro draws 22.1 uA, of which the four
-outputs take 10.4 uA.
+In the last row PD ramps from 0 to VDD and back in 1 ms each way, and the
+largest current is the enabled one. The specification sets the 20 uA limit
+at the typical corner only. At the fast corner, 3.6 V and 125 C, the macro
+draws 23.1 uA, of which the four outputs take 10.3 uA and the PD buffer's
+clamp about 1 uA, which returns through the PD pin. With PD high the PD
+buffer's bias stack takes most of the current at the fast corner.
 
 4.4 Compliance and output resistance
 ------------------------------------
@@ -306,19 +298,19 @@ binds every line of the table at 1 %.
 ===============  ===========  ==========  ==========  ========  ====
 Corner, VDD      Temperature  Shift (%)   Max (%)     Set by    Run
 ===============  ===========  ==========  ==========  ========  ====
-slow, 2.0 V      -40 C        0.292       1           spec      N
-slow, 2.0 V      125 C        0.151       1           spec      N
-slow, 3.6 V      -40 C        0.694       1           project   N
-slow, 3.6 V      125 C        0.382       1           project   N
-typical, 3.3 V   -40 C        0.564       1           project   N
-typical, 3.3 V   125 C        0.300       1           project   N
-fast, 3.6 V      -40 C        0.653       1           project   N
-fast, 3.6 V      125 C        0.364       1           project   N
+slow, 2.0 V      -40 C        0.291       1           spec      A
+slow, 2.0 V      125 C        0.151       1           spec      A
+slow, 3.6 V      -40 C        0.694       1           project   A
+slow, 3.6 V      125 C        0.382       1           project   A
+typical, 3.3 V   -40 C        0.564       1           project   A
+typical, 3.3 V   125 C        0.300       1           project   A
+fast, 3.6 V      -40 C        0.653       1           project   A
+fast, 3.6 V      125 C        0.364       1           project   A
 ===============  ===========  ==========  ==========  ========  ====
 
 A replica of each output's two cascode units, biased as the output at
-3.6 V, carries 26 to 56 nA of impact-ionisation body current at the slow
-and fast corners (run N). With the bodies on VSS that current would add to
+3.6 V, carries 15 to 51 nA of impact-ionisation body current at the slow
+and fast corners (run A). With the bodies on VSS that current would add to
 the output, as it did before the wells (4.2 % at slow, 3.6 V).
 
 4.5 Matching
@@ -331,19 +323,19 @@ typical corner.
 ==========================================  =====  =====  ========  ==============  ====
 Parameter                                   Min    Max    Set by    Typical         Run
 ==========================================  =====  =====  ========  ==============  ====
-Sigma, IOUT1 to IOUT4, 40 samples (%)              1.5    spec      0.48            A
-Sigma, IOUT2 to IOUT3, 40 samples (%)              1.5    project   0.49            A
-Sigma, IOUT1 to IOUT4, 200 samples (%)                              0.54            E
-Sigma, IOUT2 to IOUT3, 200 samples (%)                              0.55            E
-Range, IOUT1 to IOUT4, 200 samples (%)                              -1.26 to 1.95   E
-Range, IOUT2 to IOUT3, 200 samples (%)                              -1.27 to 1.47   E
-IOUT1 mean, 200 samples (uA)                                        0.913           E
-IOUT1 sigma, 200 samples (nA)                                       28.6            E
+Sigma, IOUT1 to IOUT4, 40 samples (%)              1.5    spec      0.61            A
+Sigma, IOUT2 to IOUT3, 40 samples (%)              1.5    project   0.65            A
+Sigma, IOUT1 to IOUT4, 200 samples (%)                              0.64            E
+Sigma, IOUT2 to IOUT3, 200 samples (%)                              0.68            E
+Range, IOUT1 to IOUT4, 200 samples (%)                              -1.56 to 1.75   E
+Range, IOUT2 to IOUT3, 200 samples (%)                              -1.53 to 2.08   E
+IOUT1 mean, 200 samples (uA)                                        0.908           E
+IOUT1 sigma, 200 samples (nA)                                       27.1            E
 ==========================================  =====  =====  ========  ==============  ====
 
 Under mismatch the four outputs move together, and their mean lies below
-the output read without mismatch: E200_MEAN uA over 200 samples against
-NOMINAL uA. The kit's mismatch library draws every rhigh segment with a
+the output read without mismatch: 0.908 uA over 200 samples against
+0.978 uA. The kit's mismatch library draws every rhigh segment with a
 mean of one sigma, not zero (6.2 % for a 0.5 by 1.39 um segment), so every
 segment of a mismatch run reads high, and the output, which falls as R
 rises, falls with it. The model shows the size of that offset. With the
@@ -358,14 +350,14 @@ circuit, and the nominal corners do not carry it (doc/failures.rst, entry
 
 The supply ramps from 0 V to the corner's VDD in 10 us through 10 ohm. The
 table gives the settling of the outputs and the wake-up of the PD buffer,
-which is a schematic in all runs.
+whose figure comes from block_pd on its extracted layout.
 
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
 ==========================================  =====  =====  ========  =======  =======  =======  ====
-Output error, 50 us after the ramp (%)             2      spec      6.8e-5   2.1e-3   1.1e-5   A
-Final value drift, 250 to 300 us (%)               0.2    project   0        9.9e-5   0        A
-PD buffer wake-up (us)                             5      project   0.121    2.26     0.038    A
+Output error, 50 us after the ramp (%)             2      spec      8.0e-5   2.5e-3   7.6e-5   A
+Final value drift, 250 to 300 us (%)               0.2    project   1.0e-5   1.4e-4   0        A
+PD buffer wake-up (us)                             5      project   0.422    3.29     0.263    A
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 
 The output error is the largest distance of any output from its final value
@@ -386,8 +378,8 @@ point is checked against a transient settled from zero.
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
 ==========================================  =====  =====  ========  =======  =======  =======  ====
-Output noise, 1 Hz to 100 kHz (nA rms)             1      stretch   0.33     0.25     0.55     A
-Operating point against transient (%)              1      project   1.9e-4   6.5e-3   1.1e-5   A
+Output noise, 1 Hz to 100 kHz (nA rms)             1      stretch   0.33     0.25     0.56     A
+Operating point against transient (%)              1      project   2.9e-4   7.8e-3   2.1e-4   A
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 
 4.8 Temperature drift
@@ -400,7 +392,7 @@ not bound.
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
 ==========================================  =====  =====  ========  =======  =======  =======  ====
-Output change, -40 to 125 C (%)                           stretch   +118.2   +117.9   +119.7   A
+Output change, -40 to 125 C (%)                           stretch   +118.4   +118.0   +119.9   A
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 
 4.9 Process spread
@@ -412,11 +404,11 @@ passives.
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
 ==========================================  =====  =====  ========  =======  =======  =======  ====
-Output at 3.3 V and 27 C (uA)               0.65   1.40   stretch   0.982    0.751    1.391    A
+Output at 3.3 V and 27 C (uA)               0.65   1.40   stretch   0.978    0.748    1.385    A
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 
 With the passives crossed against the MOS (run G, schematic) the output at
-3.3 V and 27 C spans 0.718 uA (ff MOS with wcs passives) to 1.464 uA (ss MOS
+3.3 V and 27 C spans 0.715 uA (ff MOS with wcs passives) to 1.459 uA (ss MOS
 with bcs passives). The second lies above the stretch window.
 
 5 Gate stress
@@ -450,10 +442,10 @@ each.
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
 ==========================================  =====  =====  ========  =======  =======  =======  ====
-Every device, both PD states, -40 C (V)            3.3    project   2.92     2.90     2.96     L
-Every device, both PD states, 125 C (V)            3.3    project   3.09     3.06     3.12     L
-PD buffer through PD edges, -40 C (V)              3.3    project   2.92     2.90     2.95     M
-PD buffer through PD edges, 125 C (V)              3.3    project   3.09     3.06     3.12     M
+Every device, both PD states, -40 C (V)            3.3    project   2.92     2.89     2.96     A
+Every device, both PD states, 125 C (V)            3.3    project   3.09     3.06     3.12     A
+PD buffer through PD edges, -40 C (V)              3.3    project   2.92     2.90     2.95     A
+PD buffer through PD edges, 125 C (V)              3.3    project   3.09     3.06     3.12     A
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 
 The worst device is the cascode XMNC of the PDB stage in power-down, its
@@ -552,17 +544,16 @@ table gives the figure at each corner.
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
 ==========================================  =====  =====  ========  =======  =======  =======  ====
-Model against extracted core (%)                   3      spec      0.46     0.60     0.32     A, H
-Supply of the worst point (V)                                       2.10     2.34     3.60     A, H
+Model against extracted core (%)                   3      spec      0.46     0.59     0.32     A, H
+Supply of the worst point (V)                                       2.08     2.34     3.60     A, H
 Iin over 2.0 to 3.6 V (uA)                                          1.84 to  1.21 to  3.21 to  H
                                                                     3.92     2.67     6.58
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 
 The planted fault ``peak1_on_iref`` wires the first peak drain to IREF in
 place of ISUM at the top level. Every block is unchanged, so the model keeps
-the intended curve, and the macro then differs from it by 119 to 738 %, so
-the row fails (``signoff run signoff/nenlad.toml --only faults``,
-2026-12-25).
+the intended curve, and the macro then differs from it by 119 to 740 %, so
+the row fails (run A).
 
 .. figure:: model_vs_supply.png
 
@@ -589,14 +580,14 @@ model samples with the extracted core at typical and 3.3 V.
 ===========================================  ===============  ===============  ===============  ====
 Figure                                       Model, 1000      Extracted, 40    Extracted, 200   Run
 ===========================================  ===============  ===============  ===============  ====
-Sigma, IOUT1 to IOUT4 (%)                    0.655            0.611            E200_14          I, E
-Sigma, IOUT2 to IOUT3 (%)                    0.668            0.652            E200_23          I, E
-IOUT1 mean (uA)                              0.899            0.911            E200_MEAN        I, E
-IOUT1 sigma (%)                              2.93             3.40             E200_SIG         I, E
+Sigma, IOUT1 to IOUT4 (%)                    0.655            0.611            0.644            I, E
+Sigma, IOUT2 to IOUT3 (%)                    0.668            0.652            0.676            I, E
+IOUT1 mean (uA)                              0.899            0.911            0.908            I, E
+IOUT1 sigma (%)                              2.93             3.40             2.99             I, E
 ===========================================  ===============  ===============  ===============  ====
 
-The model reads the output-to-output sigma up to 7 % above the 40
-extracted samples, which is on the safe side for the matching row. Without
+The model reads the output-to-output sigma 2 to 7 % above the extracted
+samples, which is on the safe side for the matching row. Without
 mismatch it gives 0.980 uA. With the rhigh draw centred on zero, the same
 1000 samples give a mean IOUT1 of 0.980 uA and a sigma of 3.06 %, and the
 output-to-output sigmas are unchanged.
@@ -616,13 +607,13 @@ temperature has its own block runs.
 ===========  ==================  ==================  ==================
 Temperature  2.0 V (uA)          3.3 V (uA)          3.6 V (uA)
 ===========  ==================  ==================  ==================
--40 C        0.658 (0.661)       0.674 (0.673)       0.690 (0.687)
--15 C        0.771 (0.774)       0.772 (0.771)       0.789 (0.786)
-10 C         0.905 (0.908)       0.890 (0.889)       0.906 (0.904)
-27 C         1.009 (1.011)       0.983 (0.983)       0.999 (0.997)
-60 C         1.242 (1.245)       1.202 (1.202)       1.215 (1.212)
-90 C         1.495 (1.497)       1.453 (1.452)       1.461 (1.458)
-125 C        1.846 (1.847)       1.821 (1.820)       1.824 (1.820)
+-40 C        0.657 (0.660)       0.671 (0.670)       0.685 (0.682)
+-15 C        0.771 (0.773)       0.768 (0.768)       0.784 (0.780)
+10 C         0.904 (0.907)       0.886 (0.886)       0.901 (0.898)
+27 C         1.008 (1.010)       0.980 (0.979)       0.993 (0.991)
+60 C         1.241 (1.244)       1.198 (1.198)       1.208 (1.205)
+90 C         1.494 (1.496)       1.448 (1.447)       1.454 (1.450)
+125 C        1.844 (1.846)       1.816 (1.815)       1.815 (1.812)
 ===========  ==================  ==================  ==================
 
 The agreement figure lies between 0.24 and 0.68 % at every temperature
@@ -644,9 +635,9 @@ condition of the process spread row.
 Corner     Model (uA)  Macro ramp      Function bench  Model against the   Run
                        (uA)            (uA)            function bench
 =========  ==========  ==============  ==============  ==================  ====
-typical    0.983       0.983           0.982           +0.16 %             H
-slow       0.751       0.752           0.751           +0.02 %             H
-fast       1.396       1.392           1.391           +0.37 %             H
+typical    0.980       0.979           0.978           +0.17 %             H
+slow       0.748       0.749           0.748           +0.03 %             H
+fast       1.391       1.387           1.385           +0.37 %             H
 =========  ==========  ==============  ==============  ==================  ====
 
 7.5 Output noise spectrum
@@ -663,9 +654,9 @@ own ``.noise``.
 =========  ==========  ==========  ==========
 Corner     Model (nA)  Macro (nA)  Difference
 =========  ==========  ==========  ==========
-typical    0.333       0.329       +1.2 %
-slow       0.255       0.250       +2.1 %
-fast       0.554       0.549       +0.9 %
+typical    0.336       0.333       +0.7 %
+slow       0.257       0.254       +1.3 %
+fast       0.560       0.557       +0.6 %
 =========  ==========  ==========  ==========
 
 .. figure:: noise_spectrum.png
@@ -704,6 +695,15 @@ The items below are not built, not run or not explained.
    * - Supply rejection
      - The output moves 49 %/V of supply ripple at 100 kHz at typical. No
        row binds it yet.
+   * - Operating points through the transient fallback
+     - In run A the stress bench's power-down operating point at fast and
+       -40 C, and some operating points of the compliance and block_sinks
+       benches, converged only through ngspice's transient fallback, after
+       gmin and source stepping failed, so a node on femtoamps may not be
+       fully settled there. The noise bench allows 1000 Newton iterations
+       for its operating point at slow, and every run through the PD buffer
+       uses a truncation-error tolerance of 1 (doc/failures.rst, entries 28
+       and 30).
    * - Supply current at the fast corner
      - 23.1 uA at 3.6 V and 125 C. The specification sets its 20 uA limit
        at typical only.

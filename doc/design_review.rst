@@ -259,7 +259,7 @@ Figures name the run that made them.
        no device excluded; block_pd with PD edges of 1 us and 1 ms (row
        pd_edge_stress); pd_sweep, power_down, function
      - Fixed. ``make test`` reads at most 3.12 V in the stress and
-       pd_edge_stress rows (fast, 125 C, XMNC in power-down) and 23.9 uA
+       pd_edge_stress rows (fast, 125 C, XMNC in power-down) and 24.0 uA
        in pd_sweep at fast.
    * - 16
      - Above 2.0 V the outputs moved 2.5 to 4 % from 0.6 V to VDD, from
@@ -274,9 +274,8 @@ Figures name the run that made them.
        compliance_all_supplies_slow_high on the extracted sinks, and the
        stretch row cascode_body_current from a replica at each output's
        bias
-     - Fixed. ``signoff sim signoff/nenlad.toml compliance --corner NAME``
-       reads at most 0.694 % (slow, 3.6 V, -40 C), with 26 to 56 nA of body
-       current an output at 3.6 V.
+     - Fixed. ``make test`` reads at most 0.694 % (slow, 3.6 V, -40 C),
+       with 15 to 51 nA of body current an output at 3.6 V.
    * - 17
      - The kit's resistor mismatch library draws each rhigh segment with a
        mean of one sigma, so the mean output of a mismatch run lies below
@@ -309,7 +308,8 @@ Figures name the run that made them.
        printed digits, and the slow corner's function bench fell from 130
        to 33 s.
      - per-check times from report.json of each CI run
-     - Fixed for this stage.
+     - Fixed for this stage. With the PD buffer drawn, ``.ci/run`` took
+       9 minutes 48 seconds on a clean clone on 8 cores.
    * - 20
      - Supply rejection fails above about 10 kHz (49 %/V at 100 kHz at
        typical), because the mirror copies the capacitive current of the

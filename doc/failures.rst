@@ -105,11 +105,11 @@ With PD held between the rails the first input stage drew up to 465 uA at
 fast (pd_sweep bench), nearly all of it crowbar current. The first fix made
 only the PDB pull-down (0.3/60 um) and the ENN pull-up (0.3/20 um) long. The
 peak fell to 23.8 uA at fast, but the PDB stage then switched near
-VDD - |Vtp| and the ENN stage near Vtn. Between those points both sides of
-the output stage were off and PDG and PDN floated on leakage. A copy of the
-pd_sweep bench that also saved the buffer nodes showed the supply current at
-fast already down from 22.7 to 20.6 uA with PD at 0.2 VDD, so a valid low
-level no longer held the macro fully on.
+one PMOS threshold below VDD and the ENN stage near Vtn. Between those
+points both sides of the output stage were off and PDG and PDN floated on
+leakage. A copy of the pd_sweep bench that also saved the buffer nodes
+showed the supply current at fast already down from 22.7 to 20.6 uA with PD
+at 0.2 VDD, so a valid low level no longer held the macro fully on.
 
 The second version made all four input devices long, ratioed for switch
 points near 0.57 and 0.46 VDD. The diodes then carried far less leakage, so
@@ -389,7 +389,7 @@ would put 3.6 V on the gates of XMNB and XMNE. The off device XMNL, a hundred
 times longer than the pass, leaks PD_LOW down and holds it below BIAS_HIGH.
 
 28 Femtoamp levels in the bias stack
-===================================
+====================================
 
 XMNL first had its gate on BIAS_LOW, one diode of the four-diode bias stack
 above VSS. At slow, 2.0 V and -40 C the stack runs at femtoamps, ngspice's

@@ -1,6 +1,6 @@
 # NENLAD
 
-NENLAD is an untrimmed bias-current macro for industrial sensor-interface chips on IHP SG13G2. It sinks four currents of 1 uA from an unregulated 2.0 to 3.6 V rail over -40 to 125 C, and draws 9.4 uA at 3.3 V with its four outputs included. A static pin powers it down. The input branch and ladder, the sinks and the PD buffer are drawn in Magic from the kit's generators and signed off on their extracted netlists.
+NENLAD is an untrimmed bias-current macro for industrial sensor-interface chips on IHP SG13G2. It sinks four currents of 1 uA from an unregulated 2.0 to 3.6 V rail over -40 to 125 C, and draws 9.9 uA at 3.3 V with its four outputs included. A static pin powers it down. The input branch and ladder, the sinks and the PD buffer are drawn in Magic from the kit's generators and signed off on their extracted netlists.
 
 The reference is a four-peak Nagata current mirror. One input branch, an rhigh resistor Rin from VDD into the sg13_hv NMOS M1, carries Iin through a series rhigh ladder. Four sg13_hv NMOS (M2 to M5) take their gates from the cumulative taps of the ladder, so each gives a Nagata curve that peaks at its own input current. The peaks sit in steps of 2.45 to 3.08 with unequal heights, and their sum ISUM stays flat while supply, process and temperature move Iin against them. A cascoded PMOS mirror copies ISUM to IREF, and four cascoded NMOS sinks copy IREF to the outputs. The output follows 1/(R^2 K) like a constant-gm bias, so it is not held over temperature or process.
 
@@ -66,37 +66,41 @@ The table gives the rows of the specification.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| line_regulation | at most 10 % p-p | 3.58 | 4.66 | 1.68 | extracted core | met |
-| nominal_output | 0.95 to 1.05 uA | 0.982 | | | extracted core | met |
-| supply_current | at most 20 uA | 9.40 | | | extracted core | met |
+| line_regulation | at most 10 % p-p | 3.76 | 4.20 | 1.67 | extracted core | met |
+| nominal_output | 0.95 to 1.05 uA | 0.978 | | | extracted core | met |
+| supply_current | at most 20 uA | 9.86 | | | extracted core | met |
 | compliance, 2.0 V | at most 1 % | | 0.29 (-40 C), 0.15 (125 C) | | extracted core | met |
-| matching, 40 samples | sigma at most 1.5 % | 0.48 | | | extracted core | met |
-| startup | at most 2 % | 7e-5 | 2.1e-3 | 1e-5 | extracted core | met |
-| function_corners | 0.2 to 5.0 uA | 0.982 | 0.506 | 2.60 | extracted core | met |
-| model_agreement | at most 3 % | 0.46 | 0.60 | 0.32 | model against extracted core | met |
-| process_spread (stretch), 27 C, 3.3 V | 0.65 to 1.40 uA | 0.982 | 0.751 | 1.391 | extracted core | met |
-| output_noise (stretch), estimate from .noise | at most 1 nA rms | 0.33 | 0.25 | 0.55 | extracted core | met |
+| matching, 40 samples | sigma at most 1.5 % | 0.61 | | | extracted core | met |
+| startup | at most 2 % | 8e-5 | 2.5e-3 | 8e-5 | extracted core | met |
+| function_corners | 0.2 to 5.0 uA | 0.978 | 0.506 | 2.59 | extracted core | met |
+| model_agreement | at most 3 % | 0.46 | 0.59 | 0.32 | model against extracted core | met |
+| process_spread (stretch), 27 C, 3.3 V | 0.65 to 1.40 uA | 0.978 | 0.748 | 1.385 | extracted core | met |
+| output_noise (stretch), estimate from .noise | at most 1 nA rms | 0.33 | 0.25 | 0.56 | extracted core | met |
 | temperature_drift (stretch), 3.3 V | reported | +118 % | +118 % | +120 % | extracted core | reported |
 
 The project's own rows follow the design review and are listed below.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| power_down, supply current with PD high | at most 100 nA | 5.1 nA | fast | extracted core |
-| matching_inner, IOUT2 against IOUT3 | sigma at most 1.5 % | 0.49 % | typical, 40 samples | extracted core |
-| stress, both PD states at 3.6 V | at most 3.3 V | 3.04 V | fast process, -40 C | extracted core |
+| power_down, supply current with PD high | at most 100 nA | 28.2 nA | fast | extracted core |
+| matching_inner, IOUT2 against IOUT3 | sigma at most 1.5 % | 0.65 % | typical, 40 samples | extracted core |
+| stress, both PD states at 3.6 V, no device excluded | at most 3.3 V | 3.12 V | fast process, 125 C | extracted core |
+| pd_edge_stress, PD edges of 1 us and 1 ms at 3.6 V | at most 3.3 V | 3.12 V | fast process, 125 C | extracted PD buffer and loads |
+| compliance_all_supplies, 0.6 V to the corner's supply, -40 and 125 C | at most 1 % | 0.65 % | fast, -40 C | extracted core |
+| compliance_all_supplies_slow_high, slow corner to 3.6 V | at most 1 % | 0.69 % | slow, 3.6 V, -40 C | extracted core |
+| cascode_body_current (stretch), replica at 3.6 V | reported | 15 to 51 nA | slow and fast | extracted core |
 | saturation_margin, Vds less Vdsat | at least 0.05 V | 0.075 V (M1) | ff MOS, rhigh wcs, 3.6 V, 125 C | schematic, `signoff/nenlad_schematic.toml` |
 | drain_modulation, ISUM node 0.8 to 2.4 V | at most 1 % | 0.84 % | slow | extracted ladder |
-| startup_final, drift from 250 to 300 us | at most 0.2 % | 1e-4 % | slow | extracted core |
-| noise_operating_point, stress_operating_point | at most 1 % | 7e-3 % | slow | extracted core |
-| pd_sweep_current, PD ramped between the rails | at most 30 uA | 23.7 uA | fast | extracted core |
-| pd_wake, PD fall to the slowest buffer output | at most 5 us | 2.26 us | slow | schematic PD buffer |
+| startup_final, drift from 250 to 300 us | at most 0.2 % | 1.4e-4 % | slow | extracted core |
+| noise_operating_point, stress_operating_point | at most 1 % | 0.16 % | typical, -40 C (stress) | extracted core |
+| pd_sweep_current, PD ramped between the rails | at most 30 uA | 24.0 uA | fast | extracted core |
+| pd_wake, PD fall to the slowest buffer output | at most 5 us | 3.29 us | slow | extracted PD buffer |
 | ladder_ripple, peak sum over 2.0 to 3.6 V | at most 8 % | 3.98 % | typical | extracted ladder, `signoff/nenlad_ladder.toml` |
 | sinks_ratio, each output against IREF | at most 2 % | 0.27 % | fast | extracted sinks, `signoff/nenlad_sinks.toml` |
 | sinks_compliance, 2.0 V, -40 and 125 C | at most 1 % | 0.29 % | fast process, -40 C | extracted sinks |
 | sinks_compliance_high, 3.3 and 3.6 V, -40 and 125 C | at most 1 % | 0.65 % | fast process, 3.6 V, -40 C | extracted sinks |
-| latchup_tie_distance (LU.b), own rule script | at most 20 um | 16.7 um, 8.8 um | ladder, sinks | drawn layout |
-| wide_metal_space, own rule script | margin at least 0 um | 1.06 um, 1.27 um | ladder, sinks | drawn layout |
+| latchup_tie_distance (LU.b), own rule script | at most 20 um | 16.7 um, 8.8 um, 8.2 um | ladder, sinks, PD buffer | drawn layout |
+| wide_metal_space, own rule script | margin at least 0 um | 1.06 um, 1.27 um, 2.0 um | ladder, sinks, PD buffer | drawn layout |
 
 saturation_margin stays on the schematic because Vds less Vdsat is read from the devices' own operating parameters, which only schematic instance names reach. The schematics carry the same units as the drawn blocks, so their DC operating points differ by wiring alone. Its configuration adds the corners ff MOS with rhigh wcs (3.6 V, 125 C) and ss MOS with rhigh bcs (2.0 V, 125 C).
 
@@ -121,9 +125,9 @@ The compliance row of the macro is set at 2.0 V only. The table below gives the 
 | fast, 3.6 V | -40 C | 0.653 % | 0.656 % | 475 Mohm |
 | fast, 3.6 V | 125 C | 0.364 % | 0.365 % | 319 Mohm |
 
-`make mismatch` (`signoff sim signoff/nenlad.toml matching --corner typical --samples 200`, seeds 1 to 200) ran on 2026-12-25 on the extracted ladder and sinks in 19 minutes on 8 cores. The sigma of IOUT1 against IOUT4 is 0.54 % and that of IOUT2 against IOUT3 0.55 %, against 0.48 and 0.49 % from the 40 samples of `make test`. The worst samples lie at -1.26 to +1.95 % and -1.27 to +1.47 %. The outputs themselves move together. IOUT1 has a mean of 0.913 uA and a sigma of 28.6 nA (3.1 %) over the 200 samples, read from each sample's log, against 0.982 uA with no mismatch. No row binds either figure. The lower mean comes from the kit's mismatch library, which draws every rhigh segment about one sigma (6.2 %) high on average (doc/failures.rst, entry 18).
+`make mismatch` (`signoff sim signoff/nenlad.toml matching --corner typical --samples 200`, seeds 1 to 200) ran on 2026-12-25 on the extracted ladder, sinks and PD buffer in 4 minutes 21 seconds on 8 cores. The sigma of IOUT1 against IOUT4 is 0.64 % and that of IOUT2 against IOUT3 0.68 %, against 0.61 and 0.65 % from the 40 samples of `make test`. The worst samples lie at -1.56 to +1.75 % and -1.53 to +2.08 %. The outputs themselves move together. IOUT1 has a mean of 0.908 uA and a sigma of 27.1 nA (3.0 %) over the 200 samples, read from each sample's log, against 0.978 uA with no mismatch. No row binds either figure. The lower mean comes from the kit's mismatch library, which draws every rhigh segment about one sigma (6.2 %) high on average. The model gives 0.899 uA with that draw and 0.980 uA with it centred on zero (`make model-mismatch`, datasheet section 4.5).
 
-The block benches ran at five crossings of process, passives, supply and temperature with `make crossings` on 2026-12-25, on the schematic netlists. Every figure is in [doc/crossings.rst](doc/crossings.rst). No block stopped working there. The worst line regulation at a crossing is 4.92 % (ff MOS with rhigh wcs), the worst M1 margin 75 mV, and compliance at 3.6 V reads up to 4.25 %, which no row binds.
+The block benches ran at five crossings of process, passives, supply and temperature with `make crossings` on 2026-12-25, on the schematic netlists. Every figure is in [doc/crossings.rst](doc/crossings.rst). No block stopped working there. The worst line regulation at a crossing is 4.31 % (ff MOS with rhigh wcs, -40 C), the worst saturation margin 75 mV, compliance at 3.6 V reads up to 0.77 %, and PD ramped between the rails draws up to 19.4 uA.
 
 The curves below were made by `make plots` (`tools/plots.py`) on the schematic netlists on 2026-12-25.
 
@@ -152,7 +156,7 @@ make setup function
 make test
 ```
 
-`make setup` makes a virtual environment in `build/venv` and installs `requirements.txt` into it, and every target of the Makefile runs with it first on its PATH. It needs Debian's python3-venv. `make test` runs pytest, draws the ladder, the sinks and the PD buffer into `build/layout/` (`make layout`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian packages that these use, runs `make setup` and calls `make test`. On 8 cores `.ci/run` took 13 minutes 24 seconds on a clean clone on 2026-12-25, most of it the extracted core in `signoff/nenlad.toml`.
+`make setup` makes a virtual environment in `build/venv` and installs `requirements.txt` into it, and every target of the Makefile runs with it first on its PATH. It needs Debian's python3-venv. `make test` runs pytest, draws the ladder, the sinks and the PD buffer into `build/layout/` (`make layout`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian packages that these use, runs `make setup` and calls `make test`. On 8 cores `.ci/run` took 9 minutes 48 seconds on a clean clone on 2026-12-25, most of it the extracted core in `signoff/nenlad.toml` (spec 330 s, faults 194 s).
 
 The configurations are listed below.
 
@@ -186,7 +190,7 @@ These targets run outside CI.
 | `make refine` | ngspice fit of the ladder and the peak widths over nine corners and crossings, with the step held between 2.6 and 3.0 and M1's margin at 80 mV (`tools/refine_ladder.py`, about 10 minutes) |
 | `make units` | refit of that result to whole rhigh segments and transistor units, written to `nenlad/ladder.toml` (`tools/refine_ladder.py --units`, about 5 minutes) |
 | `make decks` | types out `circuit/nenlad_ladder.spice` from `nenlad/ladder.toml` and `bench/headroom.spice`, both regular lists |
-| `make layout-plots` | the two layout pictures above |
+| `make layout-plots` | the three layout pictures above |
 | `make crossings` | every block bench and the function, linereg, compliance, pd_sweep and headroom benches at five crossings, into `doc/crossings.rst` (about 3 minutes) |
 | `make mismatch` | 200 mismatch samples of the matching bench on the extracted core, seeds 1 to 200 (about 20 minutes) |
 | `make plots` | the two curves above |
