@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import bisect
 import sys
 
 from nenlad.stress import StressError, read_raw, sample
@@ -129,7 +130,7 @@ def first_part(time, vectors, until):
         return time, vectors
     if until <= time[0]:
         raise EdgeError(f"--until {until:g} s ends before the run starts")
-    count = sum(1 for at in time if at <= until)
+    count = bisect.bisect_right(time, until)
     return time[:count], {name: trace[:count] for name, trace in vectors.items()}
 
 

@@ -215,7 +215,7 @@ The files are laid out as follows.
 | Path | Contents |
 |---|---|
 | `circuit/` | the five subcircuits |
-| `bench/` | one ngspice deck per row, a block bench per block (`block_*.spice`), `load.spice`, the next-stage load of each output, and in `bench/model/` the block, macro and noise runs of the model |
+| `bench/` | one ngspice deck per row, a block bench per block (`block_*.spice`), `load.spice`, the next-stage load of each output, `block_pd.toml`, the PD buffer bench with its measures that three configurations include, and in `bench/model/` the block, macro and noise runs of the model |
 | `layout/` | Magic Tcl scripts of the drawn blocks, the rhigh layer fix and the layout plots |
 | `nenlad/` | error and noise model and its bench, sizing script, unit counts of the ladder, stress, PD edge and layout rule measures, device-line helpers |
 | `tools/` | ladder refinement and netlist, crossings, plots, model records |
