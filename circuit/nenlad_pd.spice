@@ -39,7 +39,7 @@ XRPU_2   RPU_1        RPU_2        VSS  rhigh  w=0.5u l=150u b=0
 XRPU_3   RPU_2        RPU_3        VSS  rhigh  w=0.5u l=150u b=0
 XRPU_4   RPU_3        RPU_4        VSS  rhigh  w=0.5u l=150u b=0
 XRPU_5   RPU_4        PULLUP       VSS  rhigh  w=0.5u l=150u b=0
-XMCL    PULLUP       PULLUP       BIAS_HIGH    VDD  sg13_hv_pmos  w=1u    l=1u    ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; with XMBH holds PULLUP within 1.9 V of VDD
+XMCL    PULLUP       PULLUP       BIAS_HIGH    VDD  sg13_hv_pmos  w=1u    l=1u    ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; with XMBH holds PULLUP within 2.3 V of VDD
 
 * Low-side copy of PD
 * The leak keeps PD_LOW a threshold below BIAS_HIGH. Without it the pass would
@@ -60,7 +60,7 @@ XMNL    PD_LOW       VSS          VSS          VSS  sg13_hv_nmos  w=0.3u  l=100u
 
 * PDB: VDD when enabled, a diode above VSS in power-down
 XMPB    PDB          PULLUP       VDD          VDD  sg13_hv_pmos  w=1u    l=10u   ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; long, limits the current while PD crosses the rails
-XMDA    PDB_FOOT     PDB_FOOT     PDB          VDD  sg13_hv_pmos  w=4u    l=0.5u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; PDB at least 0.9 V in power-down
+XMDA    PDB_FOOT     PDB_FOOT     PDB          VDD  sg13_hv_pmos  w=4u    l=0.5u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; PDB at least 0.89 V in power-down at 3.6 V
 XMNC    PDB_FOOT     BIAS_HIGH    PDB_CASC     VSS  sg13_hv_nmos  w=1u    l=0.6u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; holds XMNB drain under BIAS_HIGH
 XMNB    PDB_CASC     PD_LOW       VSS          VSS  sg13_hv_nmos  w=0.3u  l=4u    ng=1  as=0.102p  ad=0.102p  ps=1.28u   pd=1.28u   ; PDB switches after ENN on a rising PD
 
@@ -83,7 +83,7 @@ XMNC1   PDG_CASC     ENN          VSS          VSS  sg13_hv_nmos  w=1u    l=2u  
 * PDN: VSS when enabled, a diode below VDD in power-down
 XMPC2   PDN_UP       PDB          VDD          VDD  sg13_hv_pmos  w=1u    l=2u    ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; source on VDD for the full PDB drive
 XMPCC   PDN_HEAD     BIAS_CASC    PDN_UP       VDD  sg13_hv_pmos  w=1u    l=0.5u  ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; holds XMPC2 drain above BIAS_CASC
-XMDD    PDN_HEAD     PDN_HEAD     PDN          VSS  sg13_hv_nmos  w=4u    l=0.6u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; PDN at most 3.0 V in power-down
+XMDD    PDN_HEAD     PDN_HEAD     PDN          VSS  sg13_hv_nmos  w=4u    l=0.6u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; PDN at most 3.03 V in power-down
 XMNC2   PDN          ENN          VSS          VSS  sg13_hv_nmos  w=1u    l=2u    ng=1  as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   ; holds two pull-down gates at VSS
 
 .ends nenlad_pd
