@@ -309,7 +309,7 @@ Figures name the run that made them.
        to 33 s.
      - per-check times from report.json of each CI run
      - Fixed for this stage. With the PD buffer drawn, ``.ci/run`` took
-       10 minutes 12 seconds on a clean clone on 8 cores.
+       11 minutes 6 seconds on a clean clone on 8 cores.
    * - 20
      - Supply rejection fails above about 10 kHz (49 %/V at 100 kHz at
        typical), because the mirror copies the capacitive current of the

@@ -156,7 +156,7 @@ make setup function
 make test
 ```
 
-`make setup` makes a virtual environment in `build/venv` and installs `requirements.txt` into it, and every target of the Makefile runs with it first on its PATH. It needs Debian's python3-venv. `make test` runs pytest, draws the ladder, the sinks and the PD buffer into `build/layout/` (`make layout`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian packages that these use, runs `make setup` and calls `make test`. On 8 cores `.ci/run` took 10 minutes 12 seconds on a clean clone on 2026-12-25, most of it the extracted core in `signoff/nenlad.toml` (spec 328 s, faults 220 s).
+`make setup` makes a virtual environment in `build/venv` and installs `requirements.txt` into it, and every target of the Makefile runs with it first on its PATH. It needs Debian's python3-venv. `make test` runs pytest, draws the ladder, the sinks and the PD buffer into `build/layout/` (`make layout`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian packages that these use, runs `make setup` and calls `make test`. On 8 cores `.ci/run` took 11 minutes 6 seconds on a clean clone on 2026-12-25, most of it the extracted core in `signoff/nenlad.toml` (spec 337 s, faults 260 s).
 
 The configurations are listed below.
 
