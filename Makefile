@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typical
 JOBS    ?= 2
 
-CELLS   := nenlad_ladder nenlad_sinks nenlad_pd
+CELLS   := nenlad_ladder nenlad_mirror nenlad_sinks nenlad_pd
 MAGICRC := $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Python packages in a virtual environment of the project's own, because

@@ -22,7 +22,7 @@ VP1 ISUM P1 0
 VP2 ISUM P2 0
 VP3 ISUM P3 0
 VP4 ISUM P4 0
-XMIRROR VDD PDB ISUM IREF nenlad_mirror
+XMIRROR VDD 0 PDB PDG ISUM IREF nenlad_mirror
 VREF IREF 0 DC 1.0
 
 .save i(VP1) i(VP2) i(VP3) i(VP4) v(XLADDER.FOOT) v(XLADDER.TOP) v(VDD)

@@ -11,9 +11,10 @@
 VSUP SUP 0 PWL(0 0 10u {vdd})
 RSUP SUP VDD 10
 RPDB PDB VDD 10k
+RPDG PDG 0 10k
 RPDN PDN 0 10k
 IIN ISUM 0 PWL(0 0 10u 0.5u 300u 0.5u 310u 1u 600u 1u 610u 3u 900u 3u)
-XMIRROR VDD PDB ISUM IREF nenlad_mirror
+XMIRROR VDD 0 PDB PDG ISUM IREF nenlad_mirror
 VREF IREF REFS 0
 XSINKS 0 PDN REFS O1 O2 O3 O4 nenlad_sinks
 RO1 O1 VDD 1meg
@@ -23,7 +24,7 @@ RO4 O4 VDD 1meg
 
 * Output conductance from a second copy whose output is held 0.5 V lower
 IIN2 ISUM2 0 PWL(0 0 10u 0.5u 300u 0.5u 310u 1u 600u 1u 610u 3u 900u 3u)
-XMIRROR2 VDD PDB ISUM2 IREF2 nenlad_mirror
+XMIRROR2 VDD 0 PDB PDG ISUM2 IREF2 nenlad_mirror
 BLOW IREF2 0 V = v(REFS) - 0.5
 
 .save i(VREF) i(BLOW) v(REFS) v(ISUM) v(VDD)
@@ -48,7 +49,7 @@ meas tran low_mid avg i(BLOW) from=580u to=600u
 let gout_ns = 1e9*abs(low_mid - copy_mid)/0.5
 print gout_ns
 
-* Headroom left to the input stack
+* Drop from VDD to ISUM, across the input stack and the peak-drain cascode
 meas tran isum_v find v(ISUM) at=600u
 meas tran vdd_v find v(VDD) at=600u
 let input_drop_v = vdd_v - isum_v

@@ -27,8 +27,9 @@ XLA3 VDD 0 LA3 nenlad_load
 XLA4 VDD 0 LA4 nenlad_load
 
 * Copy B, outputs swept together from 0.6 V to VDD
-* The gate line is held by the reference diode alone, so the outputs do not
-* load one another. The ramp is 1.5 kV/s at most, at which the drains draw
+* The gate lines are held by the reference diode alone, IREFF through the
+* filter resistor, which carries no DC current, so the outputs do not load
+* one another. The ramp is 1.5 kV/s at most, at which the drains draw
 * under 0.1 nA of charging current.
 VSW SW 0 PWL(0 0.6 200u 0.6 2.2m {vdd})
 VRB RB IREFB 0

@@ -27,6 +27,7 @@ XL4 VDD 0 IOUT4 nenlad_load
 + @n.xdut.xladder.xm3_1.nsg13_hv_nmos[vds] @n.xdut.xladder.xm3_1.nsg13_hv_nmos[vdss]
 + @n.xdut.xladder.xm4_1.nsg13_hv_nmos[vds] @n.xdut.xladder.xm4_1.nsg13_hv_nmos[vdss]
 + @n.xdut.xladder.xm5_1.nsg13_hv_nmos[vds] @n.xdut.xladder.xm5_1.nsg13_hv_nmos[vdss]
++ @n.xdut.xmirror.xmcas.nsg13_hv_nmos[vds] @n.xdut.xmirror.xmcas.nsg13_hv_nmos[vdss]
 + @n.xdut.xmirror.xmpc1.nsg13_hv_pmos[vds] @n.xdut.xmirror.xmpc1.nsg13_hv_pmos[vdss]
 + @n.xdut.xsinks.xmnc1a.nsg13_hv_nmos[vds] @n.xdut.xsinks.xmnc1a.nsg13_hv_nmos[vdss]
 + @n.xdut.xsinks.xmnc2a.nsg13_hv_nmos[vds] @n.xdut.xsinks.xmnc2a.nsg13_hv_nmos[vdss]
@@ -51,6 +52,8 @@ let m4_margin = abs(@n.xdut.xladder.xm4_1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xlad
 meas tran m4_end find m4_margin at=150u
 let m5_margin = abs(@n.xdut.xladder.xm5_1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xladder.xm5_1.nsg13_hv_nmos[vdss])
 meas tran m5_end find m5_margin at=150u
+let mcas_margin = abs(@n.xdut.xmirror.xmcas.nsg13_hv_nmos[vds]) - abs(@n.xdut.xmirror.xmcas.nsg13_hv_nmos[vdss])
+meas tran mcas_end find mcas_margin at=150u
 let mpc1_margin = abs(@n.xdut.xmirror.xmpc1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmirror.xmpc1.nsg13_hv_pmos[vdss])
 meas tran mpc1_end find mpc1_margin at=150u
 let mnc1_margin = abs(@n.xdut.xsinks.xmnc1a.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsinks.xmnc1a.nsg13_hv_nmos[vdss])
@@ -75,6 +78,9 @@ let margin_v = m4_end
 print margin_v
 echo M5
 let margin_v = m5_end
+print margin_v
+echo MCAS
+let margin_v = mcas_end
 print margin_v
 echo MPC1
 let margin_v = mpc1_end

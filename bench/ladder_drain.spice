@@ -14,8 +14,10 @@ RPD PD 0 10k
 XPD     VDD 0 PD PDB PDG PDN nenlad_pd
 XLADDER VDD 0 PDG PDN P1 P2 P3 P4 nenlad_ladder
 
-* ISUM forced from 0.8 to 2.4 V with VDD fixed
-VISUM S 0 PWL(0 0.8 200u 0.8 2.2m 2.4)
+* ISUM forced from 0.3 to 1.2 V with VDD fixed
+* The peak-drain cascode holds ISUM one Vgs below its bias, 0.40 V at slow
+* 2.0 V -40 C and 1.05 V at fast 3.6 V. The sweep covers that travel.
+VISUM S 0 PWL(0 0.3 200u 0.3 2.2m 1.2)
 VP1 S P1 0
 VP2 S P2 0
 VP3 S P3 0

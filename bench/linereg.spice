@@ -62,5 +62,7 @@ let mirror_headroom_v = vdd_low_v - iref_low_v
 print foot_low_v
 print isum_low_v
 print mirror_headroom_v
+meas tran isum_high_v find v(XDUT.ISUM) at=4.2m
+print isum_high_v
 .endc
 .end

@@ -7,7 +7,7 @@
 * Blocks
 XPD     VDD VSS PD   PDB  PDG  PDN  nenlad_pd
 XLADDER VDD VSS PDG  PDN  ISUM ISUM ISUM ISUM nenlad_ladder
-XMIRROR VDD PDB ISUM IREF nenlad_mirror
+XMIRROR VDD VSS PDB PDG ISUM IREF nenlad_mirror
 XSINKS  VSS PDN IREF IOUT1 IOUT2 IOUT3 IOUT4 nenlad_sinks
 
 * Wire loads between blocks

@@ -6,9 +6,13 @@
 
 * Reference stack
 * Sooch stack with all gates on IREF. Each stack is two bottom units of
-* 7u/14u (196 um2 together, for a pair sigma near 0.7% at IC 3 to 8) and two
-* cascode units of 20u/5u (eight times the bottom W/L). Every unit is one
-* drawn finger with its own source and drain, and its own mismatch draw.
+* 7u/28u (392 um2 together, for a pair sigma near 0.5%) and two cascode
+* units of 10u/5u (eight times the bottom W/L). Every unit is one drawn
+* finger with its own source and drain, and its own mismatch draw. The
+* cascodes are narrow because each output's cascode gate-drain capacitance
+* carries supply ripple straight into the output, 20 %/V at 1 MHz at slow
+* with the 20u/5u units of before. The long bottom units keep the 8:1 ratio
+* at that width.
 *
 * Each stack's cascodes sit in an isolated p-well with their body on NB.
 * The hv models carry impact ionisation, and with the body on VSS the holes
@@ -27,34 +31,46 @@
 * (some 30 fF per well) and the kit's isolbox is not placed, because signoff
 * takes no isolbox instance in the schematic, so no simulation here carries
 * them.
-XMNB0A NB0   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNB0B NB0   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNC0A IREF  IREF NB0 NB0 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
-XMNC0B IREF  IREF NB0 NB0 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XMNB0A NB0   IREF  VSS VSS sg13_hv_nmos w=7u  l=28u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMNB0B NB0   IREF  VSS VSS sg13_hv_nmos w=7u  l=28u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMNC0A IREF  IREF  NB0 NB0 sg13_hv_nmos w=10u l=5u  ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMNC0B IREF  IREF  NB0 NB0 sg13_hv_nmos w=10u l=5u  ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+
+* Gate-line filter
+* The output stacks' gates hang on IREFF, a low-pass of IREF with its pole
+* near 35 kHz at slow and 80 kHz at fast. The cap is a MIM over the array.
+* It also holds IREFF against the outputs' gate-drain capacitance, since
+* each output rides on VDD through its load. The pole is as low as start-up
+* allows: IREF settles some 25 us after the ramp at slow, and the RC must be
+* done within 2 % by 50 us. The resistor carries no DC current.
+XRF_1  IREF  RF_1  VSS rhigh w=0.5u l=45u b=0
+XRF_2  RF_1  IREFF VSS rhigh w=0.5u l=45u b=0
+XCF    IREFF VSS   cap_cmim w=58u l=58u
 
 * Output sinks, 1:1
 * Same units as the reference stack.
-XMNB1A NB1   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNB1B NB1   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNC1A IOUT1 IREF NB1 NB1 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
-XMNC1B IOUT1 IREF NB1 NB1 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XMNB1A NB1  IREFF VSS VSS sg13_hv_nmos w=7u  l=28u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMNB1B NB1  IREFF VSS VSS sg13_hv_nmos w=7u  l=28u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMNC1A IOUT1 IREFF NB1 NB1 sg13_hv_nmos w=10u l=5u  ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMNC1B IOUT1 IREFF NB1 NB1 sg13_hv_nmos w=10u l=5u  ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 
-XMNB2A NB2   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNB2B NB2   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNC2A IOUT2 IREF NB2 NB2 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
-XMNC2B IOUT2 IREF NB2 NB2 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XMNB2A NB2  IREFF VSS VSS sg13_hv_nmos w=7u  l=28u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMNB2B NB2  IREFF VSS VSS sg13_hv_nmos w=7u  l=28u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMNC2A IOUT2 IREFF NB2 NB2 sg13_hv_nmos w=10u l=5u  ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMNC2B IOUT2 IREFF NB2 NB2 sg13_hv_nmos w=10u l=5u  ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 
-XMNB3A NB3   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNB3B NB3   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNC3A IOUT3 IREF NB3 NB3 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
-XMNC3B IOUT3 IREF NB3 NB3 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XMNB3A NB3  IREFF VSS VSS sg13_hv_nmos w=7u  l=28u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMNB3B NB3  IREFF VSS VSS sg13_hv_nmos w=7u  l=28u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMNC3A IOUT3 IREFF NB3 NB3 sg13_hv_nmos w=10u l=5u  ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMNC3B IOUT3 IREFF NB3 NB3 sg13_hv_nmos w=10u l=5u  ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 
-XMNB4A NB4   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNB4B NB4   IREF VSS VSS sg13_hv_nmos w=7u  l=14u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMNC4A IOUT4 IREF NB4 NB4 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
-XMNC4B IOUT4 IREF NB4 NB4 sg13_hv_nmos w=20u l=5u  ng=1 as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+XMNB4A NB4  IREFF VSS VSS sg13_hv_nmos w=7u  l=28u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMNB4B NB4  IREFF VSS VSS sg13_hv_nmos w=7u  l=28u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMNC4A IOUT4 IREFF NB4 NB4 sg13_hv_nmos w=10u l=5u  ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+XMNC4B IOUT4 IREFF NB4 NB4 sg13_hv_nmos w=10u l=5u  ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 
-* Power-down pull-down on the gates
+* Power-down pull-downs on both gate lines
 XMPDN  IREF  PDN  VSS VSS sg13_hv_nmos w=1u  l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XMPDNF IREFF PDN  VSS VSS sg13_hv_nmos w=1u  l=2u  ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 .ends nenlad_sinks

@@ -453,3 +453,86 @@ BIAS_HIGH away from its level and the femtoamp stack could not restore it.
 The tracks were redrawn to put 17 fF on BIAS_HIGH, mostly to VDD and VSS and
 under 1 fF to any switching net, and PDB then reached 0.82 V with all wiring
 capacitance taken four times.
+
+32 Supply ripple copied from the ISUM node
+==========================================
+
+With a 1 V AC source on the supply, the output moved 49 %/V at 100 kHz and
+90 %/V at its peak at typical, and 132 %/V at slow (``signoff sim
+signoff/nenlad.toml supply_rejection``, extracted ladder, sinks and PD
+buffer). The PMOS diode's node rode on VDD and carried the drains of M2 to
+M5, so their capacitive current was copied to IREF. With IREF held by an
+ideal 1 uF to VSS the output still moved 20 %/V at 1 MHz at slow, the
+current of the sink cascodes' gate-drain capacitance alone (schematic). The
+repair is a peak-drain cascode in the mirror block, a low-pass between IREF
+and every gate of the output stacks, and narrower sink cascodes (entries 33
+to 36).
+
+33 Peak-drain cascode alone
+===========================
+
+An NMOS cascode on the peak drains, biased from an ideal 1.2 V, cut the
+copied current but left the ladder's own response. At slow the peak sum
+moved 8 %/V at DC, 16 %/V at 32 kHz, 43 %/V at 100 kHz and 62 %/V at
+316 kHz (schematic, the sum read through the cascode). The tap currents no
+longer cancel once the large gate capacitance of FOOT lags, and no element
+of the mirror or sinks reaches that. The cascode therefore comes with the
+gate-line filter of entry 34.
+
+34 Gate-line filter on the bottom devices alone
+===============================================
+
+Filtering only the output stacks' bottom gates, with the cascode gates left
+on IREF, gave 51 %/V at 1 MHz at slow (ideal 1 Mohm and 2 pF, schematic).
+IREF lost the sink gate capacitance and rippled 0.12 V/V at 1 MHz, the
+cascodes passed it to NB, and the bottom units, 0.12 V into saturation at
+-40 C, turned it into current through their output conductance. Every gate
+of the output stacks is now on the filtered line IREFF. A resistor with no
+capacitor flattened at 20 to 34 %/V, because the outputs couple onto IREFF
+through the cascodes' gate-drain capacitance, so IREFF carries a 5 pF MIM
+to VSS.
+
+35 Short sink cascodes
+======================
+
+Halving the sink cascodes to 10u/2.5u at the same W/L halved their
+gate-drain capacitance but moved the outputs 1.59 % from 0.6 V to 3.3 V at
+typical -40 C and 1.81 % to 3.6 V at slow (compliance bench, schematic),
+against 0.56 and 0.69 % with 20u/5u. The shorter cascodes lost output
+resistance. Three units of 10u/5u per stack still gave 1.08 % at fast. The
+cascodes are now two 10u/5u units and the bottom units 7u/28u, which keeps
+the 8:1 Sooch ratio at L of 5 um. Compliance returned to 0.55 % at typical
+-40 C, and the bottom units' doubled area also helps matching.
+
+36 MOS capacitor on the filtered line
+=====================================
+
+Four sg13_hv_pmos of 16u/16u with source, drain and n-well on VSS, meant as
+an accumulation capacitor of about 4.7 pF, gave the filter much less: the
+supply rejection at slow was 23.7 %/V against 16.0 %/V with an ideal 5 pF.
+IREFF sits at 0.70 to 0.75 V, below the flat-band voltage of the p+ gate,
+so the device stays in depletion. An NMOS on VSS would sit near threshold.
+The filter capacitor is a cap_cmim of 58u by 58u over the sink array.
+
+37 Filter against start-up at slow
+==================================
+
+The filter pole is bound by start-up at slow, where rhigh is 44 % above
+typical (wcs and -40 C) and IREF itself settles some 25 us after the
+supply ramp. Four rhigh segments of 50 um (650 kohm at typical) with the
+5 pF MIM gave 16.0 %/V but 5.5 % at 50 us after the ramp, against the
+row's 2 %. Three segments of 45 um gave 1.65 %, and with the larger bottom
+gates of entry 35 three segments gave 5.4 %. Two segments of 45 um (292
+kohm at typical) give 16.4 %/V and 1.1 % at slow (schematic). A 20 pF
+capacitor at the middle of Rin, which filters the ladder's input current,
+brought the rejection at slow to 13.6 %/V but start-up to 4.1 %, and would
+have cost some 4,300 um2 of gate. It was not adopted.
+
+38 Operating point of the rejection bench at slow
+=================================================
+
+With the 7u/28u bottom units the operating point of the supply-rejection
+bench at slow failed outright ("Transient op failed") with 1000 Newton
+iterations, and with 3000 it failed the same way. A 1e14 ohm shunt on every node (``rshunt``, 10 fA per volt) settles it
+on every run, and its figures are compared with the settled transient by
+supply_rejection_operating_point.

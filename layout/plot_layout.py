@@ -23,6 +23,8 @@ LAYERS = [
     (10, 0),   # Metal2
     (29, 0),   # Via2
     (30, 0),   # Metal3
+    (128, 0),  # rhigh body
+    (36, 0),   # MIM
 ]
 
 

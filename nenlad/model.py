@@ -193,13 +193,20 @@ class Ladder:
 
 @dataclass(frozen=True)
 class Mirror:
-    """Cascoded PMOS mirror: Iref = Isum ratio(Isum, Vsd of the output)."""
+    """Cascoded PMOS mirror behind the peak-drain cascode: Iref = Isum ratio(Isum, Vsd of the output).
+
+    input_drop is VDD less the PMOS diode's gate over ln(Isum / 1 uA). The
+    peak drains sit at the cascode's source, input_level over ln(Isum / 1 uA)
+    at the block supply plus supply_shift over VDD.
+    """
     transfer: Surface
     input_drop: Polynomial
+    input_level: Polynomial
+    supply_shift: Polynomial
     ratio_error: float = 0.0
 
     def input_voltage(self, vdd, isum):
-        return vdd - self.input_drop(np.log(isum / 1e-6))
+        return self.input_level(np.log(isum / 1e-6)) + self.supply_shift(vdd)
 
     def gm_over_id(self, isum):
         return 1 / self.input_drop.slope(np.log(isum / 1e-6))
@@ -440,7 +447,8 @@ def load(path):
             ladder["tap_ohm"] = tuple(ladder["tap_ohm"])
         mirror = dict(data["mirror"])
         mirror["transfer"] = Surface(**mirror["transfer"])
-        mirror["input_drop"] = Polynomial(**mirror["input_drop"])
+        for key in ("input_drop", "input_level", "supply_shift"):
+            mirror[key] = Polynomial(**mirror[key])
         sinks = dict(data["sinks"])
         sinks["transfers"] = tuple(Surface(**surface) for surface in sinks["transfers"])
         sinks["reference_drop"] = Polynomial(**sinks["reference_drop"])

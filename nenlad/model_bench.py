@@ -16,7 +16,7 @@ from nenlad import noise
 from nenlad.blocks import Corner, finish, run_deck
 
 PDG_LEVEL_V = 0.9
-DRAIN_REFERENCE_V = 1.6
+DRAIN_REFERENCE_V = 0.8
 BLOCK_SUPPLY_V = 3.6
 RAMP_START_S = 200e-6
 SUPPLY_GRID = np.round(np.arange(2.0, 3.6001, 0.02), 3)
@@ -87,13 +87,18 @@ def fit_ladder(supply, drain, switch, temp):
     return branch, ladder
 
 
-def fit_mirror(table):
+def fit_mirror(table, supply):
     grid, isum = sweep_grid(table, "v-sweep", "i(vin)")
     iout = np.abs(grid["i(vout)"])
     vsd = BLOCK_SUPPLY_V - grid["v-sweep"]
     transfer = nm.Surface.fit(isum.ravel(), vsd.ravel(), (iout / isum).ravel())
-    drop = nm.Polynomial.fit(np.log(isum[:, 0] / 1e-6), BLOCK_SUPPLY_V - grid["v(isum)"][:, 0], 4)
-    return nm.Mirror(transfer, drop)
+    drop = nm.Polynomial.fit(np.log(isum[:, 0] / 1e-6), BLOCK_SUPPLY_V - grid["v(xmirror.gate)"][:, 0], 4)
+    level = nm.Polynomial.fit(np.log(isum[:, 0] / 1e-6), grid["v(isum)"][:, 0], 4)
+
+    # Cascode bias over the supply, zero at the block supply
+    vdd = supply["v(vdd)"]
+    shift = supply["v(isum)"] - np.interp(BLOCK_SUPPLY_V, vdd, supply["v(isum)"])
+    return nm.Mirror(transfer, drop, level, nm.Polynomial.fit(vdd, shift, 3))
 
 
 def fit_sinks(table):
@@ -132,14 +137,15 @@ def build_model(corner, macro=True):
     ladder = run_deck(corner, "ladder", "bench/model/ladder.spice",
                       {"pdg_v": PDG_LEVEL_V, "drain_v": DRAIN_REFERENCE_V},
                       ["ladder_supply.txt", "ladder_drain.txt", "ladder_switch.txt"])
-    mirror = run_deck(corner, "mirror", "bench/model/mirror.spice", {"supply_v": BLOCK_SUPPLY_V}, ["mirror.txt"])
+    mirror = run_deck(corner, "mirror", "bench/model/mirror.spice", {"supply_v": BLOCK_SUPPLY_V},
+                      ["mirror.txt", "mirror_supply.txt"])
     sinks = run_deck(corner, "sinks", "bench/model/sinks.spice", {"supply_v": BLOCK_SUPPLY_V},
                      ["sinks.txt", "load.txt"])
 
     branch, ladder_model = fit_ladder(ladder["ladder_supply.txt"], ladder["ladder_drain.txt"],
                                       ladder["ladder_switch.txt"], corner.temp)
     model = nm.Nenlad(corner=corner.name, temp=corner.temp, branch=branch, ladder=ladder_model,
-                      mirror=fit_mirror(mirror["mirror.txt"]), sinks=fit_sinks(sinks["sinks.txt"]),
+                      mirror=fit_mirror(mirror["mirror.txt"], mirror["mirror_supply.txt"]), sinks=fit_sinks(sinks["sinks.txt"]),
                       load=fit_load(sinks["load.txt"]), power_down=fit_power_down(pd["pd.txt"]))
     simulated = finish(process)["macro.txt"] if process else None
     return model, simulated

@@ -32,7 +32,8 @@ def small_macro():
     return nm.Nenlad(corner="typical", temp=27.0,
                      branch=nm.InputBranch(153 * 4821.0, 1e-3, 0.7),
                      ladder=ladder,
-                     mirror=nm.Mirror(flat_surface(), drop),
+                     mirror=nm.Mirror(flat_surface(), drop, nm.Polynomial((0.6,), 0.0, 1.0),
+                                      nm.Polynomial((0.0,), 0.0, 1.0)),
                      sinks=nm.Sinks(tuple(flat_surface() for _ in range(4)), nm.Polynomial((0.72, 0.1), 0.0, 1.0)),
                      load=nm.Load(drop),
                      power_down=nm.PowerDown((2.0, 3.6), (0.9, 0.9)))
@@ -87,7 +88,8 @@ def test_mirror_ratio_with_known_output_conductance():
     current = np.repeat([0.5e-6, 1e-6, 2e-6], 31)
     voltage = np.tile(np.linspace(0.5, 3.5, 31), 3)
     ratio = 1.02 * (1 + 0.01 * (voltage - 1.0))
-    mirror = nm.Mirror(nm.Surface.fit(current, voltage, ratio), nm.Polynomial((0.75,), 0.0, 1.0))
+    level = nm.Polynomial((0.75,), 0.0, 1.0)
+    mirror = nm.Mirror(nm.Surface.fit(current, voltage, ratio), level, level, nm.Polynomial((0.0,), 0.0, 1.0))
 
     vdd, v_iref = 3.6, 1.6
     assert mirror.output(1e-6, vdd, v_iref) == pytest.approx(1e-6 * 1.02 * 1.01, rel=1e-5)
@@ -285,3 +287,15 @@ def test_rhigh_mean_offset_follows_the_kit():
     ratios = [nm.mismatch_sample(macro, rng, matching).branch.rin_ohm / macro.branch.rin_ohm for _ in range(400)]
     sigma_segment = 0.05 / math.sqrt((0.5 - 0.04) * 1.39)
     assert np.mean(ratios) - 1 == pytest.approx(sigma_segment, rel=0.05)
+
+
+def test_mirror_input_follows_cascode_level_and_supply():
+    drop = nm.Polynomial((0.9, 0.05), 0.0, 1.0)
+    level = nm.Polynomial((0.6, 0.04), 0.0, 1.0)
+    shift = nm.Polynomial((-0.36, 0.1), 0.0, 1.0)
+    mirror = nm.Mirror(flat_surface(), drop, level, shift)
+
+    assert mirror.input_voltage(3.6, 1e-6) == pytest.approx(0.6)
+    assert mirror.input_voltage(2.0, 1e-6) == pytest.approx(0.44)
+    assert mirror.input_voltage(3.6, 1e-6 * np.e) == pytest.approx(0.64)
+    assert mirror.gm_over_id(1e-6) == pytest.approx(20.0)

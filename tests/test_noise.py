@@ -134,7 +134,7 @@ def small_model(record):
     model = nm.Nenlad(corner="typical", temp=27.0,
                       branch=nm.InputBranch(738e3, 1e-4, 0.5),
                       ladder=nm.Ladder(nm.Ekv(1e-7, 1.3, 0.5, 0.0257), 4800.0, 0.0, level, 1.6),
-                      mirror=nm.Mirror(flat, level), sinks=nm.Sinks((flat,) * 4, level),
+                      mirror=nm.Mirror(flat, level, level, nm.Polynomial((0.0,), 0.0, 1.0)), sinks=nm.Sinks((flat,) * 4, level),
                       load=nm.Load(level), power_down=nm.PowerDown((2.0, 3.6), (0.9, 1.0)))
     return replace(model, noise=record)
 

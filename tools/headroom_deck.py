@@ -13,7 +13,7 @@ DECK = Path(__file__).resolve().parents[1] / "bench" / "headroom.spice"
 # Every unit of a device shares its operating point, so the first is read.
 SATURATED = [("M1", "nmos", "xladder.xm1_1")]
 SATURATED += [(f"M{k}", "nmos", f"xladder.xm{k}_1") for k in range(2, 6)]
-SATURATED += [("MPC1", "pmos", "xmirror.xmpc1")]
+SATURATED += [("MCAS", "nmos", "xmirror.xmcas"), ("MPC1", "pmos", "xmirror.xmpc1")]
 SATURATED += [(f"MNC{k}", "nmos", f"xsinks.xmnc{k}a") for k in range(1, 5)]
 
 # Sink bottom devices whose gm/ID is printed

@@ -3,6 +3,7 @@
 # plots.py  Datasheet curves from ngspice runs
 # ----------------------------------------------------------------------------
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -23,14 +24,18 @@ CORNERS = {
     "slow":    ("ss", "wcs", -40),
     "fast":    ("ff", "bcs", 125),
 }
+VDD = {"typical": 3.3, "slow": 2.0, "fast": 3.6}
 CIRCUITS = ["nenlad_pd", "nenlad_ladder", "nenlad_mirror", "nenlad_sinks", "nenlad"]
 
+# Last commit without the peak-drain cascode and the gate-line filter
+BEFORE_REPAIR = "abf279d"
 
-def header(corner):
+
+def header(corner, circuits=ROOT / "circuit"):
     process, passive, temp = CORNERS[corner]
     lines = [f"* plot {corner}"] + corner_libraries(process, passive, capacitors=True)
     lines += [f".temp {temp}", ".option method=gear reltol=1e-4"]
-    lines += [f".include {ROOT / 'circuit' / (name + '.spice')}" for name in CIRCUITS]
+    lines += [f".include {Path(circuits) / (name + '.spice')}" for name in CIRCUITS]
     return lines + [f".include {ROOT / 'bench' / 'load.spice'}"]
 
 
@@ -103,11 +108,64 @@ def plot_peaks():
     figure.savefig(OUT / "peak_currents.png")
 
 
+# ----------------------------------------------------------------------------
+# Supply rejection, before and after the repair
+# ----------------------------------------------------------------------------
+
+def circuits_before():
+    folder = RUN / "before"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in CIRCUITS:
+        text = subprocess.run(["git", "show", f"{BEFORE_REPAIR}:circuit/{name}.spice"], cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout
+        (folder / f"{name}.spice").write_text(text)
+    return folder
+
+
+def rejection(corner, circuits, name):
+    # As in bench/supply_rejection.spice: the AC analysis after a settled
+    # transient, with the shunt that lets the slow operating point converge
+    lines = header(corner, circuits) + [
+        ".option itl1=1000 rshunt=1e16",
+        f"VSUP SUP 0 DC {VDD[corner]} AC 1", "RSUP SUP VDD 10", "RPD PD 0 10k",
+        "XDUT VDD 0 PD IOUT1 IOUT2 IOUT3 IOUT4 nenlad",
+        "VS1 LD1 IOUT1 0", "XL1 VDD 0 LD1 nenlad_load",
+    ]
+    for k in range(2, 5):
+        lines += [f"VS{k} LD{k} IOUT{k} 0", f"XL{k} VDD 0 LD{k} nenlad_load"]
+    lines += [".control", "tran 1u 250u uic", "op", "let dc1 = i(VS1)", "ac dec 10 10 10meg",
+              "let ripple = 100*mag(i(VS1))/mag(v(VDD))/abs(op1.dc1)",
+              f"wrdata {name}.txt ripple", ".endc", ".end"]
+    table = simulate(RUN, name, lines)
+    return table[:, 0], table[:, 1]
+
+
+def plot_rejection():
+    before = circuits_before()
+    figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=110)
+    for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
+        frequency, ripple = rejection(corner, before, f"rejection_before_{corner}")
+        axis.loglog(frequency, ripple, color=colour, linestyle="--", linewidth=1)
+        frequency, ripple = rejection(corner, ROOT / "circuit", f"rejection_{corner}")
+        band = frequency <= 1.01e6
+        axis.loglog(frequency, ripple, color=colour, label=f"{corner} (peak {ripple[band].max():.1f} %/V)")
+    axis.axhline(20, color="black", linewidth=0.8)
+    axis.axvline(1e6, color="grey", linewidth=0.6)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("IOUT1 ripple (% per V of supply)")
+    axis.set_title("Supply rejection, schematic, dashed before repair")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "supply_rejection.png")
+
+
 def main():
     RUN.mkdir(parents=True, exist_ok=True)
     write_spiceinit(RUN)
     plot_supply()
     plot_peaks()
+    plot_rejection()
     return 0
 
 

@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Peak drains at mid supply
-dc VD 0.5 3.4 0.05
+dc VD 0.25 3.4 0.05
 wrdata ladder_drain.txt i(VP1) i(VP2) i(VP3) i(VP4)
 
 * Supply sweep at the enabled PDG level

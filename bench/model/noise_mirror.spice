@@ -8,13 +8,14 @@
 * Supply and noiseless input current
 VDD  VDD  0 DC {vdd_v}
 VPDB PDB  0 DC {vdd_v}
+VPDG PDG  0 DC 0
 ISUM ISUM 0 DC {isum_a} AC 1
 
 * Output held at the reference stack level
 VOUT   HOLD 0    DC {iref_v}
 VSENSE IREF HOLD 0
 
-XMIRROR VDD PDB ISUM IREF nenlad_mirror
+XMIRROR VDD 0 PDB PDG ISUM IREF nenlad_mirror
 
 * Noiseless current sense, 1 V per A
 HSENSE SENSE 0 VSENSE 1
