@@ -13,9 +13,11 @@ The plan was reviewed against the specification before circuit work, and a
 second reading of the plan added one case on the power-down switches. The
 first cut was then reviewed as built (section 4). Each finding below has its
 failing case, its severity, the fix built into the design, the test or run
-that covers it and its status. Figures come from ``make test`` of 2026-12-25
-after the ladder and sinks were drawn, with those two blocks extracted and
-the mirror and PD buffer as schematics, unless a row names another run.
+that covers it and its status. Each row's figures come from the ``make
+test`` run of the design as it stood when the row was closed, unless the row
+names another run. Rows 18 and 20 come from the run with the ladder, mirror,
+sinks and PD buffer all extracted. The earlier rows were not rerun on that
+design.
 
 2 Findings of the plan review
 =============================
@@ -295,8 +297,8 @@ Figures name the run that made them.
        later stages.
      - ``signoff run signoff/nenlad_sinks.toml`` and
        ``signoff/nenlad_pd.toml``, DRC and LVS of each
-     - Fixed for the sinks and the PD buffer. Open for the mirror and the
-       top cell.
+     - Fixed for the sinks, the PD buffer and the mirror
+       (``signoff/nenlad_mirror.toml``). Open for the top cell.
    * - 19
      - CI took 14 minutes on a clean clone and grows with every drawn
        block.
@@ -311,11 +313,19 @@ Figures name the run that made them.
      - Fixed for this stage. With the PD buffer drawn, ``.ci/run`` took
        11 minutes 6 seconds on a clean clone on 8 cores.
    * - 20
-     - Supply rejection fails above about 10 kHz (49 %/V at 100 kHz at
-       typical), because the mirror copies the capacitive current of the
-       ISUM node to the sink gate line.
+     - Supply rejection fails above about 10 kHz (49 %/V at 100 kHz and
+       90 %/V at its peak at typical, 132 %/V at slow), because the mirror
+       copies the capacitive current of the ISUM node to the sink gate
+       line.
      - medium
-     - A cascode on the peak drains, a low-pass in the sink gate line, or
-       both, in the next stage
-     - a supply-rejection bench and row to 1 MHz
-     - Open.
+     - Both. An NMOS cascode in the mirror block holds the peak drains one
+       Vgs below a VSS-referenced bias. Every gate of the output stacks
+       moves to IREFF, behind 292 kohm of rhigh and a 5 pF MIM, and the
+       sink cascodes are narrowed to 10u/5u over 7u/28u bottom units
+       (doc/failures.rst, entries 32 to 38).
+     - project row supply_rejection, 10 Hz to 1 MHz at every corner,
+       ``bench/supply_rejection.spice``
+     - Fixed. 10.75, 17.75 and 9.38 %/V at typical, slow and fast on the
+       extracted ladder, mirror, sinks and PD buffer. Start-up at slow
+       reads 1.70 % against the 2 % row, since the filter pole is set as
+       low as start-up allows.

@@ -533,6 +533,26 @@ have cost some 4,300 um2 of gate. It was not adopted.
 
 With the 7u/28u bottom units the operating point of the supply-rejection
 bench at slow failed outright ("Transient op failed") with 1000 Newton
-iterations, and with 3000 it failed the same way. A 1e14 ohm shunt on every node (``rshunt``, 10 fA per volt) settles it
-on every run, and its figures are compared with the settled transient by
-supply_rejection_operating_point.
+iterations, and with 3000 it failed the same way. A 1e14 ohm shunt on every
+node (``rshunt``, 10 fA per volt) settled it, and was later replaced by the
+weaker shunt of entry 39 in the whole configuration. The bench's figures are compared with the settled transient
+by supply_rejection_operating_point.
+
+39 Operating points at -40 C
+============================
+
+With the cascode and the filter in place, the first ``make test`` on the
+extracted macro ran 35 minutes and failed. The power-down operating point
+of the stress bench at slow and at fast, both at -40 C, fell back to
+ngspice's transient operating point and had not finished after 30 minutes,
+and the noise bench at slow settled in a false state (100 % off the settled
+transient). On the schematic the same happened with either new block alone,
+while the design before the change converged in 7 s, so which operating
+point fails moves with any change of the netlist, as in entry 30. The PD
+buffer's femtoamp levels at -40 C are the likely cause. A 1e14 ohm shunt on
+every node made every run converge but moved those levels, and the stress
+row read 3.51 V on a PD buffer device at slow -40 C. A 1e15 ohm shunt
+converged to a false state. A 1e16 ohm shunt (0.36 fA at 3.6 V) converges
+in seconds, with the stress figure at slow -40 C (2.89 V) where the
+design before read it (2.90 V), and every operating-point row holds within 0.007 %. It is set for
+every run of ``signoff/nenlad.toml``.

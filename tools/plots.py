@@ -27,8 +27,11 @@ CORNERS = {
 VDD = {"typical": 3.3, "slow": 2.0, "fast": 3.6}
 CIRCUITS = ["nenlad_pd", "nenlad_ladder", "nenlad_mirror", "nenlad_sinks", "nenlad"]
 
-# Last commit without the peak-drain cascode and the gate-line filter
+# Last commit without the peak-drain cascode and the gate-line filter, and
+# the DC options of each design's configuration
 BEFORE_REPAIR = "abf279d"
+BEFORE_OPTIONS = "itl1=1000"
+OPTIONS = "itl1=1000 rshunt=1e16"
 
 
 def header(corner, circuits=ROOT / "circuit"):
@@ -122,21 +125,24 @@ def circuits_before():
     return folder
 
 
-def rejection(corner, circuits, name):
+def rejection(corner, circuits, name, options):
     # As in bench/supply_rejection.spice: the AC analysis after a settled
-    # transient, with the shunt that lets the slow operating point converge
+    # transient, its operating point held against the transient's end
     lines = header(corner, circuits) + [
-        ".option itl1=1000 rshunt=1e16",
+        f".option {options}",
         f"VSUP SUP 0 DC {VDD[corner]} AC 1", "RSUP SUP VDD 10", "RPD PD 0 10k",
         "XDUT VDD 0 PD IOUT1 IOUT2 IOUT3 IOUT4 nenlad",
-        "VS1 LD1 IOUT1 0", "XL1 VDD 0 LD1 nenlad_load",
     ]
-    for k in range(2, 5):
+    for k in range(1, 5):
         lines += [f"VS{k} LD{k} IOUT{k} 0", f"XL{k} VDD 0 LD{k} nenlad_load"]
-    lines += [".control", "tran 1u 250u uic", "op", "let dc1 = i(VS1)", "ac dec 10 10 10meg",
+    lines += [".control", "tran 1u 250u uic", "meas tran settled avg i(VS1) from=230u to=250u",
+              "op", "let dc1 = i(VS1)", "ac dec 10 10 10meg",
               "let ripple = 100*mag(i(VS1))/mag(v(VDD))/abs(op1.dc1)",
-              f"wrdata {name}.txt ripple", ".endc", ".end"]
+              "let op_error = 0*ripple + 100*abs(op1.dc1/tran1.settled - 1)",
+              f"wrdata {name}.txt ripple op_error", ".endc", ".end"]
     table = simulate(RUN, name, lines)
+    if table[0, 3] > 1:
+        raise RuntimeError(f"{name}: operating point {table[0, 3]:.3g} % off the settled transient")
     return table[:, 0], table[:, 1]
 
 
@@ -144,9 +150,9 @@ def plot_rejection():
     before = circuits_before()
     figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=110)
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
-        frequency, ripple = rejection(corner, before, f"rejection_before_{corner}")
+        frequency, ripple = rejection(corner, before, f"rejection_before_{corner}", BEFORE_OPTIONS)
         axis.loglog(frequency, ripple, color=colour, linestyle="--", linewidth=1)
-        frequency, ripple = rejection(corner, ROOT / "circuit", f"rejection_{corner}")
+        frequency, ripple = rejection(corner, ROOT / "circuit", f"rejection_{corner}", OPTIONS)
         band = frequency <= 1.01e6
         axis.loglog(frequency, ripple, color=colour, label=f"{corner} (peak {ripple[band].max():.1f} %/V)")
     axis.axhline(20, color="black", linewidth=0.8)
