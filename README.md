@@ -62,7 +62,7 @@ The macro has seven pins.
 
 ## 3 Results
 
-Every figure below was made by `make test` on 2026-12-25 unless its row names another run. In `signoff/nenlad.toml` the ladder, the mirror, the sinks and the PD buffer are simulated from their extracted layouts (Magic, capacitance only), with estimated wire loads between the blocks, since the top cell is not drawn. signoff labels these figures "configured". Every run of that configuration puts a 1e16 ohm shunt on each node (ngspice's rshunt, 0.36 fA at 3.6 V), because without it the operating points at slow and -40 C failed or fell back to a transient that ran for 30 minutes (doc/failures.rst, entry 39). The corners are typical (tt, 3.3 V, 27 C), slow (ss with rhigh and cap wcs, 2.0 V, -40 C) and fast (ff with bcs, 3.6 V, 125 C).
+Every figure below was made by `make test` on 2026-12-25 and reproduced to every printed digit by `.ci/run` on a clean clone on 2026-12-26, unless its row names another run. In `signoff/nenlad.toml` the ladder, the mirror, the sinks and the PD buffer are simulated from their extracted layouts (Magic, capacitance only), with estimated wire loads between the blocks, since the top cell is not drawn. signoff labels these figures "configured". Every run of that configuration puts a 1e16 ohm shunt on each node (ngspice's rshunt, 0.36 fA at 3.6 V), because without it the operating points at slow and -40 C failed or fell back to a transient that ran for 30 minutes (doc/failures.rst, entry 39). The corners are typical (tt, 3.3 V, 27 C), slow (ss with rhigh and cap wcs, 2.0 V, -40 C) and fast (ff with bcs, 3.6 V, 125 C).
 
 The table gives the rows of the specification.
 
@@ -171,7 +171,7 @@ make setup function
 make test
 ```
 
-`make setup` makes a virtual environment in `build/venv` and installs `requirements.txt` into it, and every target of the Makefile runs with it first on its PATH. It needs Debian's python3-venv. `make test` runs pytest, draws the ladder, the mirror, the sinks and the PD buffer into `build/layout/` (`make layout`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian packages that these use, runs `make setup` and calls `make test`. On 8 cores `.ci/run` took CI_TIME on a clean clone on 2026-12-25, most of it the extracted core in `signoff/nenlad.toml` (CI_SPLIT).
+`make setup` makes a virtual environment in `build/venv` and installs `requirements.txt` into it, and every target of the Makefile runs with it first on its PATH. It needs Debian's python3-venv. `make test` runs pytest, draws the ladder, the mirror, the sinks and the PD buffer into `build/layout/` (`make layout`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian packages that these use, runs `make setup` and calls `make test`. On 8 cores `.ci/run` took 10 minutes 46 seconds on a clean clone on 2026-12-26, most of it the extracted core in `signoff/nenlad.toml` (spec 405 s, faults 140 s).
 
 The configurations are listed below.
 
