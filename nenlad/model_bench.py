@@ -92,8 +92,9 @@ def fit_mirror(table, supply):
     iout = np.abs(grid["i(vout)"])
     vsd = BLOCK_SUPPLY_V - grid["v-sweep"]
     transfer = nm.Surface.fit(isum.ravel(), vsd.ravel(), (iout / isum).ravel())
-    drop = nm.Polynomial.fit(np.log(isum[:, 0] / 1e-6), BLOCK_SUPPLY_V - grid["v(xmirror.gate)"][:, 0], 4)
-    level = nm.Polynomial.fit(np.log(isum[:, 0] / 1e-6), grid["v(isum)"][:, 0], 4)
+    current = np.log(isum[:, 0] / 1e-6)
+    drop = nm.Polynomial.fit(current, BLOCK_SUPPLY_V - grid["v(xmirror.gate)"][:, 0], 4)
+    level = nm.Polynomial.fit(current, grid["v(isum)"][:, 0], 4)
 
     # Cascode bias over the supply, zero at the block supply
     vdd = supply["v(vdd)"]
