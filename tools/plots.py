@@ -5,6 +5,7 @@
 
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -20,26 +21,30 @@ RUN = ROOT / "build" / "plots"
 OUT = ROOT / "doc"
 
 CORNERS = {
-    "typical": ("tt", "typ", 27),
-    "slow":    ("ss", "wcs", -40),
-    "fast":    ("ff", "bcs", 125),
+    "typical": ("tt", "typ", 27,  3.3),
+    "slow":    ("ss", "wcs", -40, 2.0),
+    "fast":    ("ff", "bcs", 125, 3.6),
 }
-VDD = {"typical": 3.3, "slow": 2.0, "fast": 3.6}
 CIRCUITS = ["nenlad_pd", "nenlad_ladder", "nenlad_mirror", "nenlad_sinks", "nenlad"]
 
-# Last commit without the peak-drain cascode and the gate-line filter, and
-# the DC options of each design's configuration
+# Last commit without the peak-drain cascode and the gate-line filter
 BEFORE_REPAIR = "abf279d"
-BEFORE_OPTIONS = "itl1=1000"
-OPTIONS = "itl1=1000 rshunt=1e16"
 
 
 def header(corner, circuits=ROOT / "circuit"):
-    process, passive, temp = CORNERS[corner]
+    process, passive, temp, _ = CORNERS[corner]
     lines = [f"* plot {corner}"] + corner_libraries(process, passive, capacitors=True)
     lines += [f".temp {temp}", ".option method=gear reltol=1e-4"]
     lines += [f".include {Path(circuits) / (name + '.spice')}" for name in CIRCUITS]
     return lines + [f".include {ROOT / 'bench' / 'load.spice'}"]
+
+
+def macro_with_loads():
+    """The macro with a current sense and the next-stage load on each output."""
+    lines = ["XDUT VDD 0 PD IOUT1 IOUT2 IOUT3 IOUT4 nenlad"]
+    for k in range(1, 5):
+        lines += [f"VS{k} LD{k} IOUT{k} 0", f"XL{k} VDD 0 LD{k} nenlad_load"]
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -51,12 +56,9 @@ def output_versus_supply(corner):
         # Power-up, then a slow ramp, as in bench/linereg.spice, since the
         # first point of a DC sweep can settle in the off state
         "VSUP SUP 0 PWL(0 0 10u 2.0 200u 2.0 4.2m 3.6)", "RSUP SUP VDD 10", "RPD PD 0 10k",
-        "XDUT VDD 0 PD IOUT1 IOUT2 IOUT3 IOUT4 nenlad",
-    ]
-    for k in range(1, 5):
-        lines += [f"VS{k} LD{k} IOUT{k} 0", f"XL{k} VDD 0 LD{k} nenlad_load"]
-    lines += [".control", "tran 1u 4.2m", "linearize v(VDD) i(VS1)",
-              f"wrdata supply_{corner}.txt v(VDD) i(VS1)", ".endc", ".end"]
+    ] + macro_with_loads() + [
+        ".control", "tran 1u 4.2m", "linearize v(VDD) i(VS1)",
+        f"wrdata supply_{corner}.txt v(VDD) i(VS1)", ".endc", ".end"]
     table = simulate(RUN, f"supply_{corner}", lines)
     ramp = table[:, 0] >= 200e-6
     return table[ramp, 1], table[ramp, 3]
@@ -119,10 +121,18 @@ def circuits_before():
     folder = RUN / "before"
     folder.mkdir(parents=True, exist_ok=True)
     for name in CIRCUITS:
-        text = subprocess.run(["git", "show", f"{BEFORE_REPAIR}:circuit/{name}.spice"], cwd=ROOT,
-                              capture_output=True, text=True, check=True).stdout
-        (folder / f"{name}.spice").write_text(text)
+        (folder / f"{name}.spice").write_text(git_show(f"circuit/{name}.spice"))
     return folder
+
+
+def git_show(path, revision=BEFORE_REPAIR):
+    return subprocess.run(["git", "show", f"{revision}:{path}"], cwd=ROOT,
+                          capture_output=True, text=True, check=True).stdout
+
+
+def configuration_options(text):
+    """ngspice options of a sign-off configuration, with the bench's own iteration limit."""
+    return tomllib.loads(text)["spice"]["options"] + " itl1=1000"
 
 
 def rejection(corner, circuits, name, options):
@@ -130,16 +140,13 @@ def rejection(corner, circuits, name, options):
     # transient, its operating point held against the transient's end
     lines = header(corner, circuits) + [
         f".option {options}",
-        f"VSUP SUP 0 DC {VDD[corner]} AC 1", "RSUP SUP VDD 10", "RPD PD 0 10k",
-        "XDUT VDD 0 PD IOUT1 IOUT2 IOUT3 IOUT4 nenlad",
-    ]
-    for k in range(1, 5):
-        lines += [f"VS{k} LD{k} IOUT{k} 0", f"XL{k} VDD 0 LD{k} nenlad_load"]
-    lines += [".control", "tran 1u 250u uic", "meas tran settled avg i(VS1) from=230u to=250u",
-              "op", "let dc1 = i(VS1)", "ac dec 10 10 10meg",
-              "let ripple = 100*mag(i(VS1))/mag(v(VDD))/abs(op1.dc1)",
-              "let op_error = 0*ripple + 100*abs(op1.dc1/tran1.settled - 1)",
-              f"wrdata {name}.txt ripple op_error", ".endc", ".end"]
+        f"VSUP SUP 0 DC {CORNERS[corner][3]} AC 1", "RSUP SUP VDD 10", "RPD PD 0 10k",
+    ] + macro_with_loads() + [
+        ".control", "tran 1u 250u uic", "meas tran settled avg i(VS1) from=230u to=250u",
+        "op", "let dc1 = i(VS1)", "ac dec 10 10 10meg",
+        "let ripple = 100*mag(i(VS1))/mag(v(VDD))/abs(op1.dc1)",
+        "let op_error = 0*ripple + 100*abs(op1.dc1/tran1.settled - 1)",
+        f"wrdata {name}.txt ripple op_error", ".endc", ".end"]
     table = simulate(RUN, name, lines)
     if table[0, 3] > 1:
         raise RuntimeError(f"{name}: operating point {table[0, 3]:.3g} % off the settled transient")
@@ -148,11 +155,13 @@ def rejection(corner, circuits, name, options):
 
 def plot_rejection():
     before = circuits_before()
+    before_options = configuration_options(git_show("signoff/nenlad.toml"))
+    options = configuration_options((ROOT / "signoff" / "nenlad.toml").read_text())
     figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=110)
     for corner, colour in zip(CORNERS, ("C0", "C1", "C2")):
-        frequency, ripple = rejection(corner, before, f"rejection_before_{corner}", BEFORE_OPTIONS)
+        frequency, ripple = rejection(corner, before, f"rejection_before_{corner}", before_options)
         axis.loglog(frequency, ripple, color=colour, linestyle="--", linewidth=1)
-        frequency, ripple = rejection(corner, ROOT / "circuit", f"rejection_{corner}", OPTIONS)
+        frequency, ripple = rejection(corner, ROOT / "circuit", f"rejection_{corner}", options)
         band = frequency <= 1.01e6
         axis.loglog(frequency, ripple, color=colour, label=f"{corner} (peak {ripple[band].max():.1f} %/V)")
     axis.axhline(20, color="black", linewidth=0.8)
