@@ -16,7 +16,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .DEFAULT_GOAL := function
 
-.PHONY: setup function test pytest signoff sizing refine units decks plots layout layout-plots crossings mismatch noise-record \
+.PHONY: setup function test pytest signoff sizing refine units decks plots layout netlists layout-plots crossings mismatch noise-record \
         model-mismatch model-temperature model-process model-plots clean
 
 setup: $(VENV)/installed
@@ -27,7 +27,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # Main job, the function bench at one corner
-function: layout
+function: layout netlists
 	signoff sim signoff/nenlad.toml function --corner $(CORNER)
 
 # Tests, then the whole sign-off on every configuration
@@ -36,7 +36,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest
 
-signoff: layout
+signoff: layout netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -68,6 +68,15 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rhigh_layers.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl
 	python3 layout/rhigh_layers.py $@
 
+# The sinks' isolated p-well junctions, which signoff's LVS cannot take in a
+# schematic, are added to the sinks' extraction for signoff/nenlad.toml
+netlists: build/netlist/nenlad_sinks.spice
+
+build/netlist/nenlad_sinks.spice: build/layout/nenlad_sinks.gds circuit/nenlad_sinks.spice nenlad/wells.py
+	signoff extract signoff/nenlad_sinks.toml nenlad_sinks
+	python3 -m nenlad.wells build/layout/nenlad_sinks.gds build/extracted/nenlad_sinks.spice \
+	    --nwell IREF -o $@
+
 layout-plots: layout
 	for cell in $(CELLS); do python3 layout/plot_layout.py $$cell || exit 1; done
 
@@ -76,24 +85,24 @@ crossings:
 	python3 tools/crossings.py
 
 # 200 mismatch samples of the extracted core, seeds 1 to 200
-mismatch: layout
+mismatch: layout netlists
 	signoff sim signoff/nenlad.toml matching --corner typical --samples 200
 
 # Model noise cascade against the macro's .noise, into doc/noise_spectrum.png
-noise-record: layout
+noise-record: layout netlists
 	python3 tools/noise_record.py
 
 # Model records against the extracted macro, runs in build/records
-model-mismatch: layout
+model-mismatch: layout netlists
 	python3 tools/model_records.py -j $(JOBS) mismatch
 
-model-temperature: layout
+model-temperature: layout netlists
 	python3 tools/model_records.py temperature
 
-model-process: layout
+model-process: layout netlists
 	python3 tools/model_records.py process
 
-model-plots: layout
+model-plots: layout netlists
 	python3 tools/model_records.py plots
 
 clean:

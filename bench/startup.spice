@@ -23,7 +23,12 @@ XL3 VDD 0 LD3 nenlad_load
 XL4 VDD 0 LD4 nenlad_load
 
 .save i(VS1) i(VS2) i(VS3) i(VS4)
-.tran 1u 300u
+
+* Steps of at most 0.25 us
+* The settling at slow is a tail of a few percent, which coarser steps read
+* low. With the well junctions in, slow read 1.31 % with steps of 1 us,
+* 1.48 % with 0.5 us and 1.54 % with 0.25 and with 0.1 us.
+.tran 1u 300u 0 0.25u
 
 .control
 run

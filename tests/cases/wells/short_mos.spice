@@ -1,0 +1,5 @@
+* cell with a cut MOS line
+.subckt cell VSS G OUT1 OUT2
+X1 OUT1 G na sg13_hv_nmos
+X3 OUT2 G nb nb sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u
+.ends cell

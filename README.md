@@ -62,7 +62,7 @@ The macro has seven pins.
 
 ## 3 Results
 
-Every figure below was made by `make test` on 2026-12-25 and reproduced to every printed digit by `.ci/run` on a clean clone on 2026-12-26, unless its row names another run. In `signoff/nenlad.toml` the ladder, the mirror, the sinks and the PD buffer are simulated from their extracted layouts (Magic, capacitance only), with estimated wire loads between the blocks, since the top cell is not drawn. signoff labels these figures "configured". Every run of that configuration puts a 1e16 ohm shunt on each node (ngspice's rshunt, 0.36 fA at 3.6 V), because without it the operating points at slow and -40 C failed or fell back to a transient that ran for 30 minutes (doc/failures.rst, entry 39). The corners are typical (tt, 3.3 V, 27 C), slow (ss with rhigh and cap wcs, 2.0 V, -40 C) and fast (ff with bcs, 3.6 V, 125 C).
+Every figure below was made by `make test` on 2026-12-25 and reproduced to every printed digit by `.ci/run` on a clean clone on 2026-12-26, unless its row names another run. In `signoff/nenlad.toml` the ladder, the mirror, the sinks and the PD buffer are simulated from their extracted layouts (Magic, capacitance only), with estimated wire loads between the blocks, since the top cell is not drawn. Magic does not extract the junctions of the sinks' five isolated p-wells, and signoff's LVS takes no isolbox in a schematic (signoff/pending, row isolbox_lvs). `make netlists` therefore adds them after extraction: `signoff extract` writes the sinks' netlist, and `nenlad/wells.py` measures each p-well and the nBuLay in the GDS and adds the kit's dpwdnw from each p-well to IREF and one ddnwpsub from IREF to VSS at the drawn sizes. `signoff/nenlad_wells.toml` simulates that netlist for start-up, supply rejection and the output at each corner. Every other run leaves the junctions out, because with their diodes in every run some operating points and transients failed (doc/failures.rst, entry 41). signoff labels these figures "configured". Every run of that configuration puts a 1e16 ohm shunt on each node (ngspice's rshunt, 0.36 fA at 3.6 V), because without it the operating points at slow and -40 C failed or fell back to a transient that ran for 30 minutes (doc/failures.rst, entry 39). The corners are typical (tt, 3.3 V, 27 C), slow (ss with rhigh and cap wcs, 2.0 V, -40 C) and fast (ff with bcs, 3.6 V, 125 C).
 
 The table gives the rows of the specification.
 
