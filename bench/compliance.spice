@@ -30,11 +30,11 @@ VS4 F F4 0
 * Cascode body current
 * A replica at each output's bias reads the impact-ionisation hole current,
 * which no probe reaches inside an extracted netlist. It is as wide as the
-* stack's two 10u/5u cascode units together. Its gate and source copy IREFF
+* stack's two 10u/5u cascode units together. Its gate and source copy IREF
 * and the stack's NB node, its drain sits on the swept
 * output, and its body returns to its source through VBn, as in the drawn
 * isolated wells. The replicas draw from the sweep source, not through VSn.
-EG  RG  0 xdut.xsinks.ireff 0 1
+EG  RG  0 xdut.iref 0 1
 ES1 RS1 0 xdut.xsinks.nb1 0 1
 ES2 RS2 0 xdut.xsinks.nb2 0 1
 ES3 RS3 0 xdut.xsinks.nb3 0 1

@@ -38,10 +38,13 @@ Two parts keep supply ripple out of the outputs. The peak drains reach the
 PMOS diode's node GATE through the NMOS cascode XMCAS, whose gate CASB is a
 level referred to VSS. ISUM therefore sits 0.40 to 1.05 V above VSS over the
 corners and supplies instead of riding on VDD, and the capacitance of the
-peak drains no longer carries supply ripple into the mirror. The output
-stacks of the sinks take their gates from IREFF, a low-pass of IREF through
-292 kohm of rhigh (at typical) into a 5.0 pF MIM capacitor. The filter
-resistor carries no DC current. The reference stack stays on IREF.
+peak drains no longer carries supply ripple into the mirror. The bottom
+units of the output stacks take their gates from IREFF, a low-pass of IREF
+through 292 kohm of rhigh (at typical) into a 4.7 pF MIM capacitor. The
+filter resistor carries no DC current. The output cascodes and the
+reference stack stay on IREF, the net of the n-well rings and nBuLay of the
+cascodes' isolated p-wells, so that each well's junction spans its own
+cascode's gate and source.
 
 The block diagram shows the signal path from the ladder through the
 peak-drain cascode and the two mirrors to the outputs. The PMOS mirror,
@@ -94,10 +97,11 @@ The macro is built from the blocks below, each one SPICE subcircuit.
    * - nenlad_sinks
      - Sooch-stacked reference and four sinks. Each stack has two bottom
        units of 7/28 um and two cascode units of 10/5 um, which sit in an
-       isolated p-well with their bodies on their sources. The output stacks
-       take every gate from IREFF, the node behind two rhigh segments of
-       45 um and a 58 by 58 um cap_cmim over the array. One gate pull-down
-       on IREF and one on IREFF serve power-down.
+       isolated p-well with their bodies on their sources. The bottom units
+       of the output stacks take their gates from IREFF, the node behind two
+       rhigh segments of 45 um and a 56 by 56 um cap_cmim over the array, and
+       every cascode takes its gate from IREF. One gate pull-down on IREF and
+       one on IREFF serve power-down.
      - drawn
    * - nenlad_pd
      - Level-limited buffer. PD reaches its pull-ups through a clamped
@@ -186,9 +190,12 @@ fast       ff       bcs       3.6 V   125 C
 =========  =======  ========  ======  ===========
 
 Every figure names its run in the last column of its table. The runs are
-listed below, all started on 2026-12-25. In the extracted core the four
-blocks are simulated from their extracted layouts (Magic, capacitance
-only), with estimated wire loads between the blocks.
+listed below. Runs A to D were started on 2026-12-26 and the others on
+2026-12-25. In the extracted core the four blocks are simulated from their
+extracted layouts (Magic, capacitance only), with estimated wire loads
+between the blocks. Run D adds the kit's junction diodes of the sinks'
+isolated p-wells at their drawn sizes, which Magic does not extract and
+every other run leaves out (README, section 3).
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +215,9 @@ only), with estimated wire loads between the blocks.
    * - C
      - ``make test``, configuration ``signoff/nenlad_schematic.toml``
      - schematic
+   * - D
+     - ``make test``, configuration ``signoff/nenlad_wells.toml``
+     - extracted core with the sinks' isolated p-well junctions
    * - E
      - ``make mismatch``, 200 samples at typical, seeds 1 to 200
      - extracted core, earlier design
@@ -235,7 +245,7 @@ only), with estimated wire loads between the blocks.
      - ``signoff sim signoff/nenlad.toml supply_rejection``
      - extracted core, earlier design
 
-Runs A to C were made on the present design. Runs E and G to L were made
+Runs A to D were made on the present design. Runs E and G to L were made
 on the earlier design of commit abf279d, before the peak-drain cascode and
 the gate-line filter were added, and were not repeated. In their extracted
 core the mirror was simulated from its schematic, because it was not yet
@@ -289,7 +299,7 @@ output over the supply at each corner.
 .. figure:: output_vs_supply.png
 
    IOUT1 against VDD at the three corners, schematic netlist
-   (``make plots``, 2026-12-25).
+   (``make plots``, 2026-12-26).
 
 4.3 Supply current
 ------------------
@@ -333,18 +343,18 @@ binds every line of the table at 1 %.
 ===============  ===========  ==========  ==========  ========  ====
 Corner, VDD      Temperature  Shift (%)   Max (%)     Set by    Run
 ===============  ===========  ==========  ==========  ========  ====
-slow, 2.0 V      -40 C        0.298       1           spec      A
-slow, 2.0 V      125 C        0.160       1           spec      A
-slow, 3.6 V      -40 C        0.671       1           project   A
-slow, 3.6 V      125 C        0.364       1           project   A
-typical, 3.3 V   -40 C        0.542       1           project   A
-typical, 3.3 V   125 C        0.291       1           project   A
-fast, 3.6 V      -40 C        0.609       1           project   A
-fast, 3.6 V      125 C        0.346       1           project   A
+slow, 2.0 V      -40 C        0.291       1           spec      A
+slow, 2.0 V      125 C        0.157       1           spec      A
+slow, 3.6 V      -40 C        0.656       1           project   A
+slow, 3.6 V      125 C        0.359       1           project   A
+typical, 3.3 V   -40 C        0.532       1           project   A
+typical, 3.3 V   125 C        0.287       1           project   A
+fast, 3.6 V      -40 C        0.601       1           project   A
+fast, 3.6 V      125 C        0.344       1           project   A
 ===============  ===========  ==========  ==========  ========  ====
 
-On their block testbench (run B) the sinks alone shift at most 0.278 % to
-2.0 V and 0.600 % to 3.6 V, both at fast and -40 C, over every process
+On their block testbench (run B) the sinks alone shift at most 0.275 % to
+2.0 V and 0.592 % to 3.6 V, both at fast and -40 C, over every process
 corner at -40 and 125 C. A replica of each output's two cascode units,
 biased as the output at 3.6 V, carries 28.6 to 82.7 nA of impact-ionisation
 body current at the slow and fast corners (run A). With the bodies on VSS
@@ -361,7 +371,7 @@ of all four. The table gives its spread at the typical corner.
 Parameter                                   Min    Max    Set by    Typical         Run
 ==========================================  =====  =====  ========  ==============  ====
 Sigma, IOUT1 to IOUT4, 40 samples (%)              1.5    spec      0.28            A
-Sigma, IOUT2 to IOUT3, 40 samples (%)              1.5    project   0.41            A
+Sigma, IOUT2 to IOUT3, 40 samples (%)              1.5    project   0.42            A
 ==========================================  =====  =====  ========  ==============  ====
 
 On the earlier design, with bottom units of 7/14 um, the same 40 samples
@@ -402,7 +412,8 @@ whose figure comes from block_pd on its extracted layout.
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
 ==========================================  =====  =====  ========  =======  =======  =======  ====
-Output error, 50 us after the ramp (%)             2      spec      3.7e-3   1.70     8.5e-5   A
+Output error, 50 us after the ramp (%)             2      spec      3.1e-3   1.04     8.7e-5   A
+The same, with the well junctions (%)              2      spec      4.4e-3   1.54     7.9e-5   D
 Final value drift, 250 to 300 us (%)               0.2    project   0        1.2e-4   0        A
 PD buffer wake-up (us)                             5      project   0.422    3.29     0.263    A
 ==========================================  =====  =====  ========  =======  =======  =======  ====
@@ -413,11 +424,16 @@ is the mean of 250 to 300 us. The wake-up runs from the fall of PD until the
 slowest PD buffer output is 90 % of the way to its enabled level.
 
 The slow figure is the tail of the gate-line filter. At slow, where rhigh
-reads 44 % above typical, IREF itself settles some 25 us after the ramp, and
-IREFF follows it through the filter, whose pole lies near 35 kHz there. The
-pole is placed as low as this row allows, because a lower pole passes less
-supply ripple (doc/failures.rst, entry 37). A planted copy with 50 pF more
-on IREF reads 100 % at slow and fails the start-up row (run A).
+reads 44 % above typical, the mirror's 0.5 uA charges the gates of the
+reference and output stacks, the MIM and the well junctions, and IREFF then
+settles through the filter resistor. The same pole sets the rejection of the
+ladder's ripple (section 4.10), so the 4.7 pF MIM is sized between the two
+rows at slow (doc/failures.rst, entries 37 and 42). Each well's junction
+spans its cascode's gate and source on IREF, and the junctions add
+0.50 % at slow. The testbench limits its step to 0.25 us, because
+coarser steps read the tail low (doc/failures.rst, entry 40). A planted copy
+with 50 pF more on IREF reads 100 % at slow and fails the start-up row
+(run A).
 
 4.7 Output noise
 ----------------
@@ -430,8 +446,8 @@ point is checked against a transient settled from zero.
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
 ==========================================  =====  =====  ========  =======  =======  =======  ====
-Output noise, 1 Hz to 100 kHz (nA rms)             1      stretch   0.27     0.18     0.49     A
-Operating point against transient (%)              1      project   4.1e-4   6.9e-3   1.1e-4   A
+Output noise, 1 Hz to 100 kHz (nA rms)             1      stretch   0.26     0.18     0.49     A
+Operating point against transient (%)              1      project   4.1e-4   6.9e-3   8.6e-6   A
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 
 4.8 Temperature drift
@@ -478,28 +494,33 @@ with the check of the operating point against the settled transient.
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
 ==========================================  =====  =====  ========  =======  =======  =======  ====
-Largest ripple, 10 Hz to 1 MHz (%/V)               20     project   10.75    17.75    9.38     A
-Operating point against transient (%)              1      project   4.1e-4   6.9e-3   1.1e-4   A
+Largest ripple, 10 Hz to 1 MHz (%/V)               20     project   10.97    18.09    9.35     A
+The same, with the well junctions (%/V)            20     project   10.76    17.40    9.20     D
+Operating point against transient (%)              1      project   4.1e-4   6.9e-3   8.6e-6   A
+The same, with the well junctions (%)              1      project   3.9e-4   7.0e-3   1.2e-4   D
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 
-The next table gives the ripple of IOUT1 in %/V at single frequencies.
-The 10 MHz column lies outside the row and is given for information.
+The next table gives the ripple of IOUT1 in %/V at single frequencies. The
+last line is the slow corner with the well junctions. The 10 MHz column
+lies outside the row and is given for information.
 
 =========  =======  =======  =======  =======  =======  =======  =======  =======  ====
 Corner     10 Hz    1 kHz    10 kHz   32 kHz   100 kHz  316 kHz  1 MHz    10 MHz   Run
 =========  =======  =======  =======  =======  =======  =======  =======  =======  ====
-typical    1.96     1.98     3.62     7.78     10.72    4.96     3.11     47.5     A
-slow       7.75     7.79     10.26    15.99    16.99    0.84     6.50     96.3     A
-fast       1.32     1.33     2.16     5.02     8.90     7.20     1.46     17.2     A
+typical    1.96     1.98     3.38     7.18     10.42    7.60     8.41     61.8     A
+slow       7.75     7.78     9.81     14.99    17.65    3.43     18.02    113.4    A
+fast       1.32     1.33     2.07     4.74     8.60     8.06     2.41     26.0     A
+slow       7.75     7.78     9.81     14.91    17.39    2.96     16.38    104.8    D
 =========  =======  =======  =======  =======  =======  =======  =======  =======  ====
 
 Up to 1 kHz the ripple is the slope of the output over the supply. From
 10 kHz to about 100 kHz it rises with the ladder's own response, in which
 the tap currents stop cancelling once the gate of FOOT lags, and the
-gate-line filter rolls it off above its pole (near 35 kHz at slow and
-80 kHz at fast). Above 1 MHz the ripple is mostly the current of the
-output cascodes' own gate-drain capacitance, as each output rides on VDD
-through its load.
+gate-line filter rolls it off above its pole. Towards 1 MHz the ripple is
+mostly the current of the output cascodes' gate-drain capacitance, as each
+output rides on VDD through its load. The cascodes' gates sit on IREF and
+not on the filtered line, so at slow the 1 MHz point is the largest of the
+band, and the well junctions, which add capacitance on IREF, lower it.
 
 Before the peak-drain cascode and the gate-line filter were added, the
 output moved 49.6 %/V at 100 kHz and 90.3 %/V at its peak at typical, and
@@ -507,13 +528,13 @@ output moved 49.6 %/V at 100 kHz and 90.3 %/V at its peak at typical, and
 diode's node then rode on VDD and carried the drains of M2 to M5, so their
 capacitive current was copied to IREF (doc/failures.rst, entries 32 to 37).
 The figure compares the two designs on the schematic netlists, where the
-present design peaks at 9.8, 16.4 and 8.6 %/V at typical, slow and fast.
+present design peaks at 9.6, 18.9 and 8.3 %/V at typical, slow and fast.
 
 .. figure:: supply_rejection.png
 
    IOUT1 ripple per volt of supply at the three corners, schematic
    netlists, present design solid and the design of commit abf279d dashed
-   (``make plots``, 2026-12-25).
+   (``make plots``, 2026-12-26).
 
 5 Gate stress
 =============
@@ -603,7 +624,7 @@ Block            LU.b (um)    Wide-metal   Wiring (fF)  Run
 Limit            at most 20   at least 0
 nenlad_ladder    16.7         1.06         2,339        B
 nenlad_mirror    5.63         2.0          189.5        B
-nenlad_sinks     15.8         1.27         455.3        B
+nenlad_sinks     15.8         1.27         448.1        B
 nenlad_pd        8.23         2.0          250.5        B
 ===============  ===========  ===========  ===========  ====
 
@@ -625,7 +646,7 @@ cascodes is left out. The drawn blocks are shown below.
 
 .. figure:: nenlad_sinks.png
 
-   nenlad_sinks as drawn (``make layout-plots``, 2026-12-25).
+   nenlad_sinks as drawn (``make layout-plots``, 2026-12-26).
 
 .. figure:: nenlad_pd.png
 
@@ -678,15 +699,15 @@ ladder's block run covers.
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 Parameter                                   Min    Max    Set by    Typical  Slow     Fast     Run
 ==========================================  =====  =====  ========  =======  =======  =======  ====
-Model against extracted core (%)                   3      spec      0.46     0.55     0.30     A
-Supply of the worst point (V)                                       2.08     2.08     3.60     A
+Model against extracted core (%)                   3      spec      0.45     0.52     0.30     A
+Supply of the worst point (V)                                       2.08     2.10     3.60     A
 Iin over 2.0 to 3.6 V (uA)                                          1.84 to  1.21 to  3.21 to  A
                                                                     3.92     2.67     6.58
 ==========================================  =====  =====  ========  =======  =======  =======  ====
 
 The planted fault ``peak1_on_iref`` wires the first peak drain to IREF in
 place of ISUM at the top level. Every block is unchanged, so the model keeps
-the intended curve, and the macro then differs from it by 121 to 773 %, so
+the intended curve, and the macro then differs from it by 121 to 775 %, so
 the row fails (run A).
 
 .. figure:: model_vs_supply.png
@@ -797,7 +818,7 @@ slow       0.257       0.254       +1.3 %
 fast       0.560       0.557       +0.6 %
 =========  ==========  ==========  ==========
 
-On the present design the macro's ``.noise`` gives 0.27, 0.18 and 0.49 nA
+On the present design the macro's ``.noise`` gives 0.26, 0.18 and 0.49 nA
 at typical, slow and fast (run A, section 4.7).
 
 .. figure:: noise_spectrum.png
@@ -816,6 +837,15 @@ The items below are not built, not run or not explained.
 
    * - Item
      - State
+   * - Isolated p-well junctions
+     - The sinks' schematic leaves them out, because signoff's LVS takes no
+       isolbox in a schematic (signoff/pending, row isolbox_lvs), and Magic
+       does not extract them. Run D carries them, as the kit's dpwdnw and
+       ddnwpsub at the drawn sizes, for start-up, supply rejection and the
+       output at each corner. Runs A to C and E to L leave them out. Their
+       nBuLay leaks about 2 nA from IREF at 125 C in the kit's model, and
+       the output at fast reads 2.560 uA with them against 2.562 uA without
+       (runs D and A).
    * - Top cell
      - Not drawn. The wire loads between the blocks are estimates, and the
        macro is not checked by DRC or LVS as one cell. The saturation
@@ -855,7 +885,9 @@ The items below are not built, not run or not explained.
        ngspice's transient fallback, after gmin and source stepping
        failed, so a node on femtoamps may not be fully settled there. The
        block_sinks bench of run B, which carries no shunt, did the same at
-       -40 C and at slow.
+       -40 C and at slow. Run D also sets a charge tolerance of 1e-16 C,
+       without which its transients at slow stopped on "timestep too
+       small" (doc/failures.rst, entry 41).
    * - Supply current at the fast corner
      - 24.8 uA at 3.6 V and 125 C (run A). The specification sets its
        20 uA limit at typical only.

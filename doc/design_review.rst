@@ -232,7 +232,7 @@ stage. Figures name the run that made them.
 
 The drawn core, the model and the datasheet were read as netlists, layout
 scripts and benches, run at the corners and held against the kit's own
-ratings. The table gives the six findings with the repair made so far.
+ratings. The table gives the seven findings with the repair made so far.
 Figures name the run that made them.
 
 .. list-table::
@@ -304,11 +304,12 @@ Figures name the run that made them.
        block.
      - low
      - Longer time steps where no figure needs the short ones: 1 us in the
-       function, tempco, start-up, noise, matching and stress benches, and
-       5 us in the line-regulation, ladder-drain, compliance, PD-sweep and
-       block-ladder benches. The figures are unchanged within their
+       function, tempco, noise, matching and stress benches, and 5 us in
+       the line-regulation, ladder-drain, compliance, PD-sweep and
+       block-ladder benches. Those figures were unchanged within their
        printed digits, and the slow corner's function bench fell from 130
-       to 33 s.
+       to 33 s. The start-up bench now limits its steps to 0.25 us, because
+       its tail at slow read low with 1 us (doc/failures.rst, entry 40).
      - per-check times from report.json of each CI run
      - Fixed for this stage. With the PD buffer drawn, ``.ci/run`` took
        11 minutes 6 seconds on a clean clone on 8 cores.
@@ -319,13 +320,20 @@ Figures name the run that made them.
        line.
      - medium
      - Both. An NMOS cascode in the mirror block holds the peak drains one
-       Vgs below a VSS-referenced bias. Every gate of the output stacks
-       moves to IREFF, behind 292 kohm of rhigh and a 5 pF MIM, and the
-       sink cascodes are narrowed to 10u/5u over 7u/28u bottom units
-       (doc/failures.rst, entries 32 to 38).
+       Vgs below a VSS-referenced bias. The bottom units of the output
+       stacks take their gates from IREFF, behind 292 kohm of rhigh and a
+       4.7 pF MIM (row 21), and the sink cascodes are narrowed to 10u/5u
+       over 7u/28u bottom units (doc/failures.rst, entries 32 to 38).
      - project row supply_rejection, 10 Hz to 1 MHz at every corner,
        ``bench/supply_rejection.spice``
-     - Fixed. 10.75, 17.75 and 9.38 %/V at typical, slow and fast on the
-       extracted ladder, mirror, sinks and PD buffer. Start-up at slow
-       reads 1.70 % against the 2 % row, since the filter pole is set as
-       low as start-up allows.
+     - Fixed. 10.97, 18.09 and 9.35 %/V at typical, slow and fast on
+       the extracted ladder, mirror, sinks and PD buffer, and 17.40 %/V at
+       slow with the well junctions.
+   * - 21
+     - Start-up at slow read 2.37 % once the sinks' well junctions were
+       simulated.
+     - medium
+     - Output cascode gates on IREF, 56 um MIM (doc/failures.rst, entry
+       42).
+     - startup_well_junctions, ``signoff/nenlad_wells.toml``
+     - Fixed, 1.54 % at slow.

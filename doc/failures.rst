@@ -556,3 +556,71 @@ converged to a false state. A 1e16 ohm shunt (0.36 fA at 3.6 V) converges
 in seconds, with the stress figure at slow -40 C (2.89 V) where the
 design before read it (2.90 V), and every operating-point row holds within 0.007 %. It is set for
 every run of ``signoff/nenlad.toml``.
+
+40 Start-up read with coarse steps
+==================================
+
+The start-up bench let ngspice take steps of up to 1 us. The figure at slow
+is the tail of the gate-line filter, and it depended on the step. With the
+sinks' well junctions the design of entry 42 reads 1.31 % with steps of up
+to 1 us, 1.48 % with 0.5 us and 1.54 % with 0.25 us and with 0.1 us
+(``signoff/nenlad_wells.toml``). The design of commit 5c8bb35 read 1.70 %
+with 1 us and 1.73 % with 0.25 us without the junctions, and with them
+2.09 % with 1 us and 2.37 % with 0.25 us and the charge tolerance of entry
+41. The bench now limits the step to 0.25 us, and its run at slow takes
+about twice as long.
+
+41 Junction diodes in every run
+===============================
+
+With the kit's dpwdnw and ddnwpsub added to the sinks for every run of
+``signoff/nenlad.toml``, four runs failed. The function and start-up
+transients at slow stopped on "timestep too small" at 7.4 us, as PDN falls,
+and the PD sweep at slow at 2.02 ms in a dpwdnw diode. At typical and
+-40 C the stress bench's enabled operating point failed Newton, gmin and
+source stepping and fell back to ngspice's transient operating point, which
+was not settled (100 % off the settled transient), and its power-down
+operating point failed outright. With linear capacitors of the junctions'
+size in place of the diodes the start-up transient at slow ran through. A
+charge tolerance of 1e-16 C (``chgtol``, against 1e-14 C) mended the three
+transients. The operating point still failed with 1000 Newton iterations,
+with gmin at 1e-11 and at 1e-13, with KLU, with a pivot ratio of 1e-2 and
+with 100 gmin and source steps. A 300 us transient fallback settled the
+enabled operating point, and the power-down one then stopped on "timestep
+too small". Without the charge tolerance it converged once any one of the
+dpwdnw model's reverse, breakdown or series-resistance terms was removed.
+The junctions are therefore simulated in ``signoff/nenlad_wells.toml``,
+with the charge tolerance, for start-up, supply rejection and the output
+at each corner, and the other runs leave them out.
+
+42 Start-up with the well junctions
+===================================
+
+With the sinks' isolated p-well junctions in the netlist, start-up at slow
+read 2.37 % against the 2 % of the specification, where the same bench read
+1.73 % without them (entry 40). At power-up each p-well rises with the gate
+line while the bottom units are still off, and falls to about 0.13 V once
+they conduct. Its junction of about 0.28 pF to IREF then takes its charge
+from the mirror's 0.5 uA, which at slow also charges the whole gate line.
+With the output cascodes' gates on IREFF, an output's p-well follows IREFF
+while its junction hangs on IREF, so the junction loads IREF throughout.
+The attempts below were made at slow with the junctions, on the extracted
+sinks with the change written into the netlist.
+
+- n-well rings and nBuLay on IREFF in place of IREF: 3.87 % with the 58 um
+  MIM, and 1.22 % at 19.2 %/V of supply rejection with a 48 um MIM (steps
+  of up to 1 us).
+- The MIM alone made smaller: 1.14 % with a 52 um plate (0.25 us steps),
+  where the supply rejection without the junctions rose to 19.4 %/V. With
+  the junctions the rejection bench's operating point at slow had not
+  converged after 10 minutes.
+- The output cascodes' gates moved to IREF, so that each junction spans
+  its own cascode's gate and source: 1.72 % and 17.2 %/V with the 58 um
+  MIM (steps of up to 1 us).
+
+The output cascodes' gates are now on IREF and the MIM is 56 um (4.7 pF).
+Start-up at slow reads 1.54 % with the junctions and 1.04 % without them,
+and supply rejection at slow 17.4 and 18.1 %/V. The cascodes' gate-drain
+capacitance now feeds IREF rather than the filtered line, so at slow the
+ripple at 1 MHz rose from 6.5 to 18.0 %/V without the junctions, and the
+row's peak now lies there.

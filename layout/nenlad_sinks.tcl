@@ -47,13 +47,13 @@ set track_order {1 2 3 4}
 # Gate-line filter
 #   resistor columns    -34.3 (IREF end) and -33.3 (IREFF end)
 #   IREFF bus           Metal2 at 33.6, Metal3 drops at +-13.8
-#   MIM plate           58 by 58, centred on the array
+#   MIM plate           56 by 56, centred on the array
 #   plate contact       13.8, 31.8
 #   plate ground        +-27.6 on the centre strip
 set res_x     {-34.3 -33.3}
 set bus_y     33.6
 set drop_x    {-13.8 13.8}
-set mim_side  58.0
+set mim_side  56.0
 set plate_xy  {13.8 31.8}
 set ground_x  {-27.6 27.6}
 
@@ -162,21 +162,16 @@ for {set k 0} {$k < 5} {incr k} {
     rect metal1 [expr {$xw + 2.56}] [expr {$lower_y + 4.7}] [expr {$xw + 2.82}] [expr {$upper_y - 4.9}]
     rect metal1 [expr {$xw + 2.56}] [expr {$gap_y - 0.25}] [expr {$xw + 4.78}] [expr {$gap_y + 0.25}]
 
-    # Gates in Metal2, the reference's to the n-tap ring and the outputs'
-    # over the channel and down to the IREFF bus
+    # Gates in Metal2 to the n-tap ring, which is IREF
     set gate_x [expr {$xw - 1.0}]
     set gate_hi [expr {$upper_y + 5.125}]
     set gate_lo [expr {$lower_y - 5.125}]
     via1 $gate_x $gate_hi
     via1 $gate_x $gate_lo
-    if {$name eq "R"} {
-        vline metal2 $gate_x $gate_hi $ntap1
-        via1  $gate_x $ntap1
-        vline metal2 $gate_x $gate_lo $ntap0
-        via1  $gate_x $ntap0
-    } else {
-        vline metal2 $gate_x $gate_hi $bus_y
-    }
+    vline metal2 $gate_x $gate_hi $ntap1
+    via1  $gate_x $ntap1
+    vline metal2 $gate_x $gate_lo $ntap0
+    via1  $gate_x $ntap0
 
     # Drain up to the pin
     set out_x [expr {$xw - 2.69}]
@@ -280,9 +275,9 @@ vline metal3 $iref_x [expr {-$row2}] $ntap0
 # IREFF net
 # ----------------------------------------------------------------------------
 
-# Bus below the wells, from the resistor's IREFF end to the last cascode gate
+# Bus below the wells, from the resistor's IREFF end to the east drop
 lassign $res_x res_iref res_ireff
-hline metal2 $res_ireff [expr {[well_x 4] - 1.0}] $bus_y
+hline metal2 $res_ireff [lindex $drop_x end] $bus_y
 
 # Drops to the output gate lines of both rows
 foreach x $drop_x {
