@@ -27,7 +27,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # Main job, the function bench at one corner
-function: layout netlists
+function: layout
 	signoff sim signoff/nenlad.toml function --corner $(CORNER)
 
 # Tests, then the whole sign-off on every configuration
@@ -69,7 +69,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rhigh_layers.py
 	python3 layout/rhigh_layers.py $@
 
 # The sinks' isolated p-well junctions, which signoff's LVS cannot take in a
-# schematic, are added to the sinks' extraction for signoff/nenlad.toml
+# schematic, are added to the sinks' extraction for signoff/nenlad_wells.toml
 netlists: build/netlist/nenlad_sinks.spice
 
 build/netlist/nenlad_sinks.spice: build/layout/nenlad_sinks.gds circuit/nenlad_sinks.spice nenlad/wells.py
@@ -85,24 +85,24 @@ crossings:
 	python3 tools/crossings.py
 
 # 200 mismatch samples of the extracted core, seeds 1 to 200
-mismatch: layout netlists
+mismatch: layout
 	signoff sim signoff/nenlad.toml matching --corner typical --samples 200
 
 # Model noise cascade against the macro's .noise, into doc/noise_spectrum.png
-noise-record: layout netlists
+noise-record: layout
 	python3 tools/noise_record.py
 
 # Model records against the extracted macro, runs in build/records
-model-mismatch: layout netlists
+model-mismatch: layout
 	python3 tools/model_records.py -j $(JOBS) mismatch
 
-model-temperature: layout netlists
+model-temperature: layout
 	python3 tools/model_records.py temperature
 
-model-process: layout netlists
+model-process: layout
 	python3 tools/model_records.py process
 
-model-plots: layout netlists
+model-plots: layout
 	python3 tools/model_records.py plots
 
 clean:

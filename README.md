@@ -91,7 +91,7 @@ The project's own rows follow the design review and are listed below.
 |---|---|---|---|---|
 | supply_rejection, output ripple per volt of supply, 10 Hz to 1 MHz | at most 20 %/V | 18.1 %/V (typical 11.0, fast 9.4) | slow | extracted core |
 | supply_rejection_well_junctions, the same | at most 20 %/V | 17.4 %/V (typical 10.8, fast 9.2) | slow | extracted core and well junctions |
-| supply_rejection_operating_point, noise_operating_point, stress_operating_point, supply_rejection_operating_point_well_junctions | at most 1 % | 0.0070 % | slow | extracted core, with the well junctions |
+| supply_rejection_operating_point, noise_operating_point, stress_operating_point, supply_rejection_operating_point_well_junctions | at most 1 % | 0.0070 % | slow, with the well junctions | extracted core, with and without the well junctions |
 | function_well_junctions, each output at the corner's supply | 0.2 to 5.0 uA | 0.503 to 2.560 uA | slow, fast | extracted core and well junctions |
 | power_down, supply current with PD high | at most 100 nA | 26.7 nA | fast | extracted core |
 | matching_inner, IOUT2 against IOUT3 | sigma at most 1.5 % | 0.42 % | typical, 40 samples | extracted core |
