@@ -177,7 +177,7 @@ make setup function
 make test
 ```
 
-`make setup` makes a virtual environment in `build/venv` and installs `requirements.txt` into it, and every target of the Makefile runs with it first on its PATH. It needs Debian's python3-venv. `make test` runs pytest, draws the ladder, the mirror, the sinks and the PD buffer into `build/layout/` (`make layout`), adds the well junctions to the sinks' extraction (`make netlists`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian packages that these use, runs `make setup` and calls `make test`. On 8 cores `.ci/run` took 10 minutes 46 seconds on a clean clone on 2026-12-26, most of it the extracted core in `signoff/nenlad.toml` (spec 405 s, faults 140 s).
+`make setup` makes a virtual environment in `build/venv` and installs `requirements.txt` into it, and every target of the Makefile runs with it first on its PATH. It needs Debian's python3-venv. `make test` runs pytest, draws the ladder, the mirror, the sinks and the PD buffer into `build/layout/` (`make layout`), adds the well junctions to the sinks' extraction (`make netlists`), runs `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. `.ci/run` installs the Debian packages that these use, runs `make setup` and calls `make test`. On 8 cores `.ci/run` took 14 minutes 44 seconds on a clean clone on 2026-12-26, most of it the extracted core in `signoff/nenlad.toml` (spec 459 s, faults 168 s) and `signoff/nenlad_wells.toml` (spec 144 s).
 
 The configurations are listed below.
 
