@@ -4,10 +4,9 @@
 
 import argparse
 import os
-import re
 import sys
 
-from nenlad.rules import NBULAY, NWELL, RulesError, db, load, region
+from nenlad.rules import MOS_LINE, NBULAY, NWELL, RulesError, db, load, region
 
 
 class WellsError(Exception):
@@ -18,8 +17,6 @@ class WellsError(Exception):
 # is the inner area (w - 2.1 um) by (l - 2.1 um), so each hole is grown by
 # 1.05 um a side. The nBuLay junction to the substrate is the whole nBuLay.
 RING_UM = 1.05
-
-MOS_LINE = re.compile(r"^x\S*\s.*\bsg13_(hv|lv)_(nmos|pmos)\b", re.IGNORECASE)
 
 
 # ----------------------------------------------------------------------------
