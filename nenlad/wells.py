@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from nenlad.rules import MOS_LINE, NBULAY, NWELL, RulesError, db, load, region
+from nenlad.rules import MOS_LINE, NBULAY, NWELL, RulesError, db, load, microns, region
 
 
 class WellsError(Exception):
@@ -26,10 +26,10 @@ RING_UM = 1.05
 def boxes(layout, shapes, what):
     found = []
     for polygon in shapes.each():
-        if not polygon.is_box():
-            x, y = polygon.bbox().center().x * layout.dbu, polygon.bbox().center().y * layout.dbu
-            raise WellsError(f"{what} at ({x:.3f}, {y:.3f}) um is not a rectangle")
         box = polygon.bbox()
+        if not polygon.is_box():
+            x, y = microns(layout, box.center())
+            raise WellsError(f"{what} at ({x:.3f}, {y:.3f}) um is not a rectangle")
         found.append((round(box.width() * layout.dbu, 4), round(box.height() * layout.dbu, 4)))
     return found
 
